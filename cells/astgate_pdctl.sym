@@ -1,0 +1,36 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -100 60 -100 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -100 -60 100 {}
+L 4 60 -100 60 100 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=PD dir=in}
+L 4 -80 -80 -60 -80 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=S dir=in}
+L 4 -80 -40 -60 -40 {}
+B 5 77.5 -82.5 82.5 -77.5 {name=HOLD dir=out}
+L 4 80 -80 60 -80 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=DRV dir=out}
+L 4 80 -40 60 -40 {}
+B 5 77.5 -2.5 82.5 2.5 {name=CLAMP dir=out}
+L 4 80 0 60 0 {}
+B 5 77.5 37.5 82.5 42.5 {name=VDDH dir=inout}
+L 4 80 40 60 40 {}
+B 5 77.5 77.5 82.5 82.5 {name=VSS dir=inout}
+L 4 80 80 60 80 {}
+T {@symname} 0 -6 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -120 0 0 0.2 0.2 {hcenter=true}
+T {PD} -55 -86 0 0 0.15 0.15 {}
+T {S} -55 -46 0 0 0.15 0.15 {}
+T {HOLD} 55 -86 0 1 0.15 0.15 {}
+T {DRV} 55 -46 0 1 0.15 0.15 {}
+T {CLAMP} 55 -6 0 1 0.15 0.15 {}
+T {VDDH} 55 34 0 1 0.15 0.15 {}
+T {VSS} 55 74 0 1 0.15 0.15 {}
