@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and fix.
+
+Timestep too small in the thresholds bench
+   About one mismatch run in five stopped with "timestep too small" at the input pin, at the snap
+   of the trigger. With the default truncation control the step stays at its maximum right up to
+   the snap, and Newton then does not recover. The same happened with an ideal input resistor.
+   The thresholds bench sets ``.option trtol=1 chgtol=1e-16``, which costs about 20 % more time,
+   and no run has failed since (137 runs while
+   designing, and the 300 mismatch runs of the thresholds bench in the whole sign-off run).
+
+VTH at VPX = 0 too low
+   A 4 um HOLD pMOS in series with the input pMOS limited the pull-up, so the VPX pair added
+   little and VTH(0) was only 1.25 V. The HOLD pMOS is now 15 um at the VDDH end, and the pair is
+   15 um and 15 um against a 2.5 um input pMOS.
+
+S to DRV delay over budget
+   The first pdctl gave 0.118 ns at tt and 0.172 ns at ss_hot against 0.10 ns and 0.15 ns. The
+   NAND's nMOS grew to 6 um, the DRV inverter to 10/4 um, the Schmitt output inverter to 8/4 um,
+   and the NAND's ARM pMOS shrank to 2 um. It is now 0.102 ns and 0.148 ns, 2 ps over at tt.
+
+Skewed n chain stalled the NOR
+   Making NB rise fast made it fall slowly, and NB gates the upper pMOS of the NG pull-up, so NG's
+   rise waited for it (dead time 0.36 ns at tt, 0.51 ns at ss_hot). A balanced second stage
+   (16/6 um) brings NB low before PG is sensed high.
+
+Clamp gate rose too early
+   CG built from the low-tripping PG sense began to rise at PG of about 1.2 V, while the pMOS was
+   still on. CG now has its own high-tripping sense of PG (6/1 um), and the clamp crowbar is under
+   1e-4 pC at every corner.
+
+First core over its energy share
+   A 300/150 um output stage with 60/60/80 um final stacks took 29.6 pJ for the core alone at tt.
+   The final stacks were cut down; the output stage stayed at 300/150 um for edge margin after
+   extraction, and the whole driver takes 30.7 pJ.
+
+pMOS drain and source swapped in the schematics
+   The first schematics put pMOS labels at the nMOS pin positions, which swaps drain and source
+   on the kit's pMOS symbol, whose source pin is at the top. The generator now places each
+   device's source by its kind, and the netlists were read back to confirm.
+
+Shoot-through read zero on every edge
+   The pMOS channel current had been negated, but the kit's PSP model reports it positive when the
+   device conducts. The benches take it as reported, and its integral over the rising half period
+   now matches the switch-gate charge.
+
+Powerdown bench slow
+   With a 10 ps output step and no maximum step, the 1.165 us powerdown run took 80 s. A maximum
+   step of 1 ns (``.tran 20p 1165n 0 1n``) took 2.5 s. The wake delay moved by under 1 ps and the
+   power-down current by 3 %.
+
+Runt count and power-down entry
+   A pulse cut short by PD asserted during a PWM high is the wanted behaviour, but the runt
+   definition alone counts it as a runt. The measurement counts an SG pulse that ends within
+   5 ns of a PD rising edge inside it as cut by power-down, printed as pd_cut_pulses.
+
+Switch-gate charge under the bound
+   Qg reads 14.65 pC at tt, under the 15 pC bound taken from a hand estimate. A scratch deck outside
+   the project that drives the switch gate from an ideal 1 ns ramp gives 14.7 pC at tt (13.3 pC with
+   the drain grounded), so the kit's model of the
+   2 mm switch holds about 4.2 pF, not the estimated 5.5 pF. No fix in the driver applies, and the
+   row stays open.
