@@ -1,4 +1,3 @@
-* astgate_core: predriver, non-overlap generator and output stage
 .subckt astgate_core DRV CLAMP SG VDDH VDDO VSSO VSS
 xpredrv DRV PA NB VDDH VSS astgate_predrv
 xnog PA NB CLAMP PG NG CG VDDH VSS astgate_nog

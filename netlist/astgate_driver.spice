@@ -1,4 +1,3 @@
-* astgate_driver: the macro
 .subckt astgate_driver IN VPX PD SG VDDH VDDO VSSO VSS
 xschmitt IN VPX HOLD S VDDH VSS astgate_schmitt
 xpdctl PD S HOLD DRV CLAMP VDDH VSS astgate_pdctl

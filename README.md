@@ -46,8 +46,7 @@ CLAMP and PG sensed high, so the clamp never fights the output pMOS.
 Figures from the schematic, at the five corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V
 100 C, ff_cold 3.6 V 0 C, sf_cold 3.0 V 0 C, fs_hot 3.0 V 100 C). Rows with mismatch hold in every
 sample. "run A" is `signoff run signoff/astgate.toml` on the sources of commit 44e9223
-(7.1 minutes on 8 cores). The tt thresholds come from
-`signoff sim signoff/astgate.toml thresholds --corner tt` on the same sources.
+(7.1 minutes on 8 cores).
 
 | Figure | Limit | Value | Worst corner | Netlist | Run |
 |---|---|---|---|---|---|
@@ -122,7 +121,7 @@ signoff/pending, which CI prints.
 | model/ | measure.py, which computes the switching, powerdown and wake figures from the saved waveforms |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | pytest, cases/ (own inputs), faults/ (planted faults as patches) |
-| doc/ | design review and failure notes |
+| doc/ | design review, failure notes, and the switching plot with its generator plot_switching.py |
 
 ## Measurement notes
 
