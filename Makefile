@@ -27,7 +27,8 @@ pytest:
 check: netlist pytest
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	echo "pending (signoff/pending):"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	verdict=$$(tail -n 1 build/signoff.log); echo "verdict: $$verdict"; \
+	echo "$$verdict" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 signoff: netlist
 	signoff run $(CONFIG)

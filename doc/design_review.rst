@@ -78,7 +78,8 @@ for none, the test or run that covers it, and its state. "Run A" is the whole
      - minor
      - Short benches with a bounded maximum time step, and the time of each CI run recorded.
      - Wall time of the CI run.
-     - Run A took 7.1 minutes on 8 cores (55 CPU-minutes).
+     - Run A took 7.1 minutes on 8 cores (55 CPU-minutes). The first whole CI run on a fresh
+       clone took 461 s on 8 cores.
    * - R9
      - With PD low at time zero the latch can start metastable.
      - minor

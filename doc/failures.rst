@@ -62,3 +62,8 @@ Switch-gate charge under the bound
    the drain grounded), so the kit's model of the
    2 mm switch holds about 4.2 pF, not the estimated 5.5 pF. No fix in the driver applies, and the
    row stays open.
+
+CI verdict gate read the whole verdict line
+   The first CI run on a fresh clone ended in SIGNOFF OPEN but failed, because the gate matched
+   only a bare "SIGNOFF OPEN" line and the tool prints the verdict with a summary after it. The
+   gate now takes the verdict word followed by a space or the end of the line.
