@@ -1,11 +1,5 @@
 astgate_driver wake and power-down entry against the pwm
-.include netlist/astgate_core.spice
-.include netlist/astgate_driver.spice
-
-vvddh vddh_src 0 {vdd}
-vsense_vddh vddh_src vddh 0
-vsense_vddo vddh_src vddo 0
-vsense_vsso vsso 0 0
+.include benches/driver_fixture.spice
 
 * pwm: a long high, one 50 % pulse, a high with pd asserted, then 10 % and 90 % duty at 100 MHz
 vpwm pwm_src 0 pwl(0 0 20n 0 20.25n {vdd} 45n {vdd} 45.25n 0 50n 0 50.25n {vdd} 55n {vdd} 55.25n
@@ -15,23 +9,11 @@ vpwm pwm_src 0 pwl(0 0 20n 0 20.25n {vdd} 45n {vdd} 45.25n 0 50n 0 50.25n {vdd} 
 + 140n 0 140.25n {vdd} 149n {vdd} 149.25n 0 150n 0 150.25n {vdd} 159n {vdd} 159.25n 0 160n 0
 + 160.25n {vdd} 169n {vdd} 169.25n 0 170n 0 170.25n {vdd} 179n {vdd} 179.25n 0 180n 0 180.25n
 + {vdd} 189n {vdd} 189.25n 0 190n 0 190.25n {vdd} 199n {vdd} 199.25n 0)
-xrin pwm_src in 0 rppd w=2u l=0.5u
 
 * pd: released during a pwm high (30 ns), asserted during a high (62 ns), released inside a
 * 10 % pulse (100.5 ns), asserted (130 ns), released inside a 90 % pulse (164 ns)
 vpd pd_src 0 pwl(0 {vdd} 30n {vdd} 30.25n 0 62n 0 62.25n {vdd} 100.5n {vdd} 100.75n 0
 + 130n 0 130.25n {vdd} 164n {vdd} 164.25n 0)
-xrpd pd_src pd 0 rppd w=2u l=0.5u
-
-vvpx vpx_src 0 0
-xrvpx vpx_src vpx 0 rppd w=0.5u l=19.2u
-
-xdut in vpx pd sg_pin vddh vddo vsso 0 astgate_driver
-
-vsense_sg sg_pin sg 0
-xsw swd sg 0 0 sg13_hv_nmos w=2000u l=0.45u ng=200
-xrl vsw_src swd 0 rsil w=1u l=46.3u
-vvsw vsw_src 0 {vsw}
 
 .tran 10p 212n 0 50p
 
