@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/astgate.toml
 
-.PHONY: all netlist tt pytest check signoff clean
+.PHONY: all netlist tt pytest check signoff rules clean
 
 all: netlist
 
@@ -32,6 +32,9 @@ check: netlist pytest
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+rules: build/layout/astgate_core.gds
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/wide_metal_space.py $<
 
 clean:
 	rm -rf build spec
