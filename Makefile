@@ -1,9 +1,9 @@
 CELLS := astgate_schmitt astgate_pdctl astgate_predrv astgate_nog astgate_out
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/astgate_core.spice
 CONFIG := signoff/astgate.toml
 
-.PHONY: all netlist tt pytest check signoff rules clean
+.PHONY: all netlist layout tt pytest check signoff rules clean
 
 all: netlist
 
@@ -16,6 +16,20 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  --netlist_path build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt for $*, see build/netlist/$*.log" >&2; rm -f $@; exit 1; }
+
+# the drawn core's schematic: its hand-written level and the three leaves below it
+build/netlist/astgate_core.spice: netlist/astgate_core.spice build/netlist/astgate_predrv.spice build/netlist/astgate_nog.spice build/netlist/astgate_out.spice
+	cat $^ > $@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/astgate_core.mag
+
+# magic writes the top cell, its generated device cells and the GDS into the folder it runs in
+build/layout/astgate_core.mag build/layout/astgate_core.gds: layout/astgate_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/astgate_core.tcl > magic.log 2>&1
+	@test -s build/layout/astgate_core.mag && test -s build/layout/astgate_core.gds || { echo "magic wrote no layout, see build/layout/magic.log" >&2; exit 1; }
 
 tt: netlist
 	signoff sim $(CONFIG) switching --corner tt --samples 0

@@ -1,4 +1,3 @@
-.include netlist/astgate_core.spice
 .include netlist/astgate_driver.spice
 
 * supplies with their sense sources

@@ -13,7 +13,8 @@ vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.25n 0)
 set num_threads=1
 save v(vddh) v(in) v(pd) v(sg) v(xdut.xcore.pg) v(xdut.xcore.ng)
 + i(vsense_vddh) i(vsense_vddo) i(vsense_vsso) i(vsense_sg)
-+ @n.xdut.xcore.xout.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xout.xm2.nsg13_hv_nmos[ids]
+* output-stage channel currents, summed over the fingers by model/run_bench.py
+* probes: save pch nch
 run
 let vddh = v(vddh)
 let in = v(in)
@@ -25,8 +26,7 @@ let i_vddh = i(vsense_vddh)
 let i_vddo = i(vsense_vddo)
 let i_vsso = i(vsense_vsso)
 let i_sg = i(vsense_sg)
-let i_pch = @n.xdut.xcore.xout.xm1.nsg13_hv_pmos[ids]
-let i_nch = @n.xdut.xcore.xout.xm2.nsg13_hv_nmos[ids]
+* probes: let i_pch=pch i_nch=nch
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

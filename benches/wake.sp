@@ -20,14 +20,14 @@ vpd pd_src 0 pwl(0 {vdd} 30n {vdd} 30.25n 0 62n 0 62.25n {vdd} 100.5n {vdd} 100.
 .control
 set num_threads=1
 save v(vddh) v(in) v(pd) v(sg)
-+ @n.xdut.xcore.xout.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xout.xm3.nsg13_hv_nmos[ids]
+* output-stage channel currents, summed over the fingers by model/run_bench.py
+* probes: save pch clamp
 run
 let vddh = v(vddh)
 let in = v(in)
 let pd = v(pd)
 let sg = v(sg)
-let i_pch = @n.xdut.xcore.xout.xm1.nsg13_hv_pmos[ids]
-let i_clamp = @n.xdut.xcore.xout.xm3.nsg13_hv_nmos[ids]
+* probes: let i_pch=pch i_clamp=clamp
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -1,0 +1,2 @@
+* The cells of bench wake
+.include "probes_extracted.spice"
