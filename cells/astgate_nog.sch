@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 N 0 0 720 0 {lab=VDDH}
-N 180 460 2000 460 {lab=VSS}
+N 180 460 730 460 {lab=VSS}
 N 320 0 320 50 {lab=VDDH}
 N 320 50 320 80 {lab=VDDH}
 N 320 110 320 160 {lab=PG}
@@ -15,7 +15,7 @@ N 720 110 720 160 {lab=PG}
 N 640 80 680 80 {lab=NGOFF}
 N 320 160 720 160 {lab=PG}
 N 720 160 720 230 {lab=PG}
-N 720 160 2300 160 {lab=PG}
+N 720 160 1800 160 {lab=PG}
 N 720 260 730 260 {lab=VSS}
 N 730 260 730 460 {lab=VSS}
 N 640 260 680 260 {lab=NGOFF}
@@ -26,10 +26,8 @@ N 0 230 240 230 {lab=PA}
 N 240 80 240 380 {lab=PA}
 N 240 80 280 80 {lab=PA}
 N 240 380 680 380 {lab=PA}
-N 2000 160 2000 190 {lab=PG}
-N 2000 250 2000 460 {lab=VSS}
 N 180 600 730 600 {lab=VDDH}
-N 180 1060 2000 1060 {lab=VSS}
+N 180 1060 720 1060 {lab=VSS}
 N 720 600 720 650 {lab=VDDH}
 N 720 650 720 680 {lab=VDDH}
 N 720 710 720 770 {lab=NGM}
@@ -38,7 +36,7 @@ N 730 800 730 600 {lab=VDDH}
 N 640 800 680 800 {lab=PGON}
 N 720 830 720 880 {lab=NG}
 N 320 880 720 880 {lab=NG}
-N 720 880 2300 880 {lab=NG}
+N 720 880 1800 880 {lab=NG}
 N 320 880 320 950 {lab=NG}
 N 720 880 720 950 {lab=NG}
 N 320 980 320 1010 {lab=VSS}
@@ -50,10 +48,8 @@ N 0 830 240 830 {lab=NB}
 N 240 680 240 980 {lab=NB}
 N 240 680 680 680 {lab=NB}
 N 240 980 280 980 {lab=NB}
-N 2000 880 2000 910 {lab=NG}
-N 2000 970 2000 1060 {lab=VSS}
 N 180 1200 1430 1200 {lab=VDDH}
-N 180 1660 2000 1660 {lab=VSS}
+N 180 1660 1420 1660 {lab=VSS}
 N 320 1200 320 1250 {lab=VDDH}
 N 320 1250 320 1280 {lab=VDDH}
 N 320 1310 320 1450 {lab=ARMED}
@@ -64,8 +60,6 @@ N 240 1280 240 1480 {lab=CLAMP}
 N 240 1280 280 1280 {lab=CLAMP}
 N 240 1480 280 1480 {lab=CLAMP}
 N 320 1380 940 1380 {lab=ARMED}
-N 700 1380 700 1410 {lab=ARMED}
-N 700 1470 700 1660 {lab=VSS}
 N 940 1280 940 1580 {lab=ARMED}
 N 940 1280 1380 1280 {lab=ARMED}
 N 940 1580 980 1580 {lab=ARMED}
@@ -77,7 +71,7 @@ N 1430 1400 1430 1200 {lab=VDDH}
 N 1340 1400 1380 1400 {lab=PGHIN}
 N 1420 1430 1420 1480 {lab=CG}
 N 1020 1480 1420 1480 {lab=CG}
-N 1420 1480 2300 1480 {lab=CG}
+N 1420 1480 1800 1480 {lab=CG}
 N 1020 1480 1020 1550 {lab=CG}
 N 1420 1480 1420 1550 {lab=CG}
 N 1020 1580 1020 1610 {lab=VSS}
@@ -85,10 +79,8 @@ N 1020 1610 1020 1660 {lab=VSS}
 N 1420 1580 1420 1610 {lab=VSS}
 N 1420 1610 1420 1660 {lab=VSS}
 N 1340 1580 1380 1580 {lab=PGHIN}
-N 2000 1480 2000 1510 {lab=CG}
-N 2000 1570 2000 1660 {lab=VSS}
 N 180 1800 1920 1800 {lab=VDDH}
-N 0 2260 2300 2260 {lab=VSS}
+N 0 2260 1920 2260 {lab=VSS}
 N 320 1800 320 1850 {lab=VDDH}
 N 320 1850 320 1880 {lab=VDDH}
 N 320 1910 320 2050 {lab=NGOFF}
@@ -99,8 +91,6 @@ N 240 1880 280 1880 {lab=NG}
 N 240 2080 280 2080 {lab=NG}
 N 180 1980 240 1980 {lab=NG}
 N 320 1980 780 1980 {lab=NGOFF}
-N 700 1980 700 2010 {lab=NGOFF}
-N 700 2070 700 2260 {lab=VSS}
 N 1120 1800 1120 1850 {lab=VDDH}
 N 1120 1850 1120 1880 {lab=VDDH}
 N 1120 1910 1120 2050 {lab=PGON}
@@ -111,8 +101,6 @@ N 1040 1880 1080 1880 {lab=PG}
 N 1040 2080 1080 2080 {lab=PG}
 N 980 1980 1040 1980 {lab=PG}
 N 1120 1980 1580 1980 {lab=PGON}
-N 1500 1980 1500 2010 {lab=PGON}
-N 1500 2070 1500 2260 {lab=VSS}
 N 1920 1800 1920 1850 {lab=VDDH}
 N 1920 1850 1920 1880 {lab=VDDH}
 N 1920 1910 1920 2050 {lab=PGHIN}
@@ -123,14 +111,12 @@ N 1840 1880 1880 1880 {lab=PG}
 N 1840 2080 1880 2080 {lab=PG}
 N 1780 1980 1840 1980 {lab=PG}
 N 1920 1980 2380 1980 {lab=PGHIN}
-N 2300 1980 2300 2010 {lab=PGHIN}
-N 2300 2070 2300 2260 {lab=VSS}
 C {ipin.sym} 0 230 0 0 {name=p1 lab=PA}
 C {ipin.sym} 0 830 0 0 {name=p2 lab=NB}
 C {ipin.sym} 0 1380 0 0 {name=p3 lab=CLAMP}
-C {opin.sym} 2300 160 0 0 {name=p4 lab=PG}
-C {opin.sym} 2300 880 0 0 {name=p5 lab=NG}
-C {opin.sym} 2300 1480 0 0 {name=p6 lab=CG}
+C {opin.sym} 1800 160 0 0 {name=p4 lab=PG}
+C {opin.sym} 1800 880 0 0 {name=p5 lab=NG}
+C {opin.sym} 1800 1480 0 0 {name=p6 lab=CG}
 C {iopin.sym} 0 0 0 1 {name=p7 lab=VDDH}
 C {iopin.sym} 0 2260 0 1 {name=p8 lab=VSS}
 C {lab_pin.sym} 180 460 0 0 {name=l1 lab=VSS}
@@ -195,17 +181,3 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1880 0 0 {name=M19 l=0.4u w=6u ng=1 m=1 mode
 T {6u/0.4u ng=1, strong pull up raises trip point} 2000 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2080 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {1u/0.45u ng=1, trips only once pmos is off} 2000 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 220 0 0 {name=C1 model=cparasitic C=40f spiceprefix=X}
-T {40f, pg wire estimate} 2080 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 940 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
-T {30f, ng wire estimate} 2080 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 1540 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-T {10f, cg wire estimate} 2080 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 2040 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-T {5f, short net} 780 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2040 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-T {5f, short net} 1580 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 1440 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-T {3f, short net} 780 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 2040 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-T {3f, short net} 2380 2030 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 N 0 0 1020 0 {lab=VDDH}
-N 180 400 1400 400 {lab=VSS}
+N 180 400 1020 400 {lab=VSS}
 N 0 200 100 200 {lab=DRV}
 N 100 200 240 200 {lab=DRV}
 N 100 200 100 760 {lab=DRV}
@@ -18,8 +18,6 @@ N 320 130 320 270 {lab=PAN}
 N 320 300 320 330 {lab=VSS}
 N 320 330 320 400 {lab=VSS}
 N 320 200 940 200 {lab=PAN}
-N 700 200 700 230 {lab=PAN}
-N 700 290 700 400 {lab=VSS}
 N 940 100 940 300 {lab=PAN}
 N 940 100 980 100 {lab=PAN}
 N 940 300 980 300 {lab=PAN}
@@ -28,11 +26,9 @@ N 1020 70 1020 100 {lab=VDDH}
 N 1020 130 1020 270 {lab=PA}
 N 1020 300 1020 330 {lab=VSS}
 N 1020 330 1020 400 {lab=VSS}
-N 1020 200 1700 200 {lab=PA}
-N 1400 200 1400 230 {lab=PA}
-N 1400 290 1400 400 {lab=VSS}
+N 1020 200 1400 200 {lab=PA}
 N 180 560 1020 560 {lab=VDDH}
-N 0 960 1400 960 {lab=VSS}
+N 0 960 1020 960 {lab=VSS}
 N 100 760 240 760 {lab=DRV}
 N 240 660 240 860 {lab=DRV}
 N 240 660 280 660 {lab=DRV}
@@ -43,8 +39,6 @@ N 320 690 320 830 {lab=NBN}
 N 320 860 320 890 {lab=VSS}
 N 320 890 320 960 {lab=VSS}
 N 320 760 940 760 {lab=NBN}
-N 700 760 700 790 {lab=NBN}
-N 700 850 700 960 {lab=VSS}
 N 940 660 940 860 {lab=NBN}
 N 940 660 980 660 {lab=NBN}
 N 940 860 980 860 {lab=NBN}
@@ -53,12 +47,10 @@ N 1020 630 1020 660 {lab=VDDH}
 N 1020 690 1020 830 {lab=NB}
 N 1020 860 1020 890 {lab=VSS}
 N 1020 890 1020 960 {lab=VSS}
-N 1020 760 1700 760 {lab=NB}
-N 1400 760 1400 790 {lab=NB}
-N 1400 850 1400 960 {lab=VSS}
+N 1020 760 1400 760 {lab=NB}
 C {ipin.sym} 0 200 0 0 {name=p1 lab=DRV}
-C {opin.sym} 1700 200 0 0 {name=p2 lab=PA}
-C {opin.sym} 1700 760 0 0 {name=p3 lab=NB}
+C {opin.sym} 1400 200 0 0 {name=p2 lab=PA}
+C {opin.sym} 1400 760 0 0 {name=p3 lab=NB}
 C {iopin.sym} 0 0 0 1 {name=p4 lab=VDDH}
 C {iopin.sym} 0 960 0 1 {name=p5 lab=VSS}
 C {lab_pin.sym} 180 400 0 0 {name=l1 lab=VSS}
@@ -81,11 +73,3 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=M7 l=0.4u w=16u ng=2 m=1 model
 T {16u/0.4u ng=2, fast nb rise turns ng off} 1100 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 860 0 0 {name=M8 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {6u/0.45u ng=1, 4x taper into nor stage} 1100 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 260 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-T {10f, pa wire estimate} 1480 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 820 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-T {10f, nb wire estimate} 1480 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 260 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-T {3f, short net} 780 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 820 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-T {3f, short net} 780 810 0 0 0.2 0.2 {}
