@@ -8,9 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "cells"))
 
-import generate_cells  # noqa: E402
 import probes  # noqa: E402
 import run_bench  # noqa: E402
 
@@ -129,13 +127,14 @@ def test_parameter_values_that_cant_be_read(text):
 
 # agreement with the design and the kit
 
-def test_roles_match_the_output_stage_of_the_generator():
-    table = generate_cells.CELLS["astgate_out"]["devices"]
-    for role, (model, pair, width) in probes.ROLES.items():
-        kind = model.split("_")[-1][0]
-        drawn = sum(row[6] for row in table
-                    if row[0] == kind and sorted((row[2].lower(), row[4].lower())) == sorted(pair))
-        assert drawn * UM == pytest.approx(width, rel=1e-9), role
+def test_roles_match_the_schematic_core_that_make_netlist_writes():
+    path = ROOT / "build" / "netlist" / "astgate_core.spice"
+    assert path.is_file(), f"{path} is missing: run make netlist first"
+    found = probes.find(path.read_text(), str(path))
+    assert widths(found) == {role: round(width / UM, 6) for role, (_, _, width) in probes.ROLES.items()}
+    assert names(found, "pch") == ["xout.xm1"]
+    assert names(found, "nch") == ["xout.xm2"]
+    assert names(found, "clamp") == ["xout.xm3"]
 
 
 def test_kit_wrapper_holds_the_probed_instance():
