@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/astgate_core.spice
 CONFIG := signoff/astgate.toml
 
-.PHONY: all netlist layout tt pytest check signoff rules clean
+.PHONY: all netlist layout tt pytest check signoff rules crossings clean
 
 all: netlist
 
@@ -49,14 +49,31 @@ pytest:
 	python3 -m pytest -q tests
 
 # a failed signoff run still prints the pending list before the verdict gates
-check: netlist pytest
+# every configuration in signoff/ runs whole; the drawn core must pass, the driver may stay open on
+# what signoff/pending lists
+check: netlist layout pytest rules
+	signoff run signoff/astgate_core.toml | tee build/signoff_core.log; \
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	echo "pending (signoff/pending):"; cat signoff/pending; \
-	verdict=$$(tail -n 1 build/signoff.log); echo "verdict: $$verdict"; \
-	echo "$$verdict" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	core=$$(tail -n 1 build/signoff_core.log); driver=$$(tail -n 1 build/signoff.log); \
+	echo "verdict of the core: $$core"; echo "verdict of the driver: $$driver"; \
+	echo "$$core" | grep -Eq '^SIGNOFF PASS( |$$)' && echo "$$driver" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/astgate_core.toml
 	signoff run $(CONFIG)
+
+CROSSING_CORNERS := ss_cold ff_hot ss_hot_bcs ff_cold_wcs ss_hot_vsw
+
+# crossing corners, run once outside CI, bench by bench and corner by corner
+crossings: netlist layout
+	@for bench in thresholds powerdown core; do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0; \
+	    echo "exit status $$? of $$bench at $$corner"; \
+	  done; \
+	done 2>&1 | tee build/crossings.log; \
+	! grep -Eq '^exit status [1-9]' build/crossings.log
 
 rules: build/layout/astgate_core.gds
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/wide_metal_space.py $<

@@ -69,7 +69,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 660 0 0 {name=M5 l=0.4u w=2u ng=1 m=1 model=s
 T {2u/0.4u ng=1, n chain input, light drv load} 400 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 860 0 0 {name=M6 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {1.5u/0.45u ng=1, n chain input, light drv load} 400 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=M7 l=0.4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {16u/0.4u ng=2, fast nb rise turns ng off} 1100 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=M7 l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8u/0.4u, nb rise paced to the pg path} 1100 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 860 0 0 {name=M8 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {6u/0.45u ng=1, 4x taper into nor stage} 1100 830 0 0 0.2 0.2 {}

@@ -42,7 +42,7 @@ set pitch(p) 0.78
 set pitch(n) 0.83
 set gap 2.4
 set track 0.7
-set y_vss 1.5
+set y_vss 4.6
 set bottom_top [expr {$y_vss + 11.26}]
 set lower_base [expr {$bottom_top + 2.0}]
 set lower_nets {SG NG CG ARMED CLAMP PGHIN PGON NGOFF PG NB NBN PA PAN DRV}
@@ -162,7 +162,7 @@ foreach {name w nf drain source gate} {
     pre_p1   3  1 PAN   VDDH  DRV
     pre_p3  10  1 PA    VDDH  PAN
     pre_p5   2  1 NBN   VDDH  DRV
-    pre_p7  16  2 NB    VDDH  NBN
+    pre_p7   8  1 NB    VDDH  NBN
     nog_p1  40  4 PG    VDDH  PA
     nog_p2   2  1 PG    VDDH  NGOFF
     nog_p11 1.5 1 PGON  VDDH  PG
@@ -239,11 +239,14 @@ foreach {a b} {nog_p5 nog_p6 nog_p16 nog_p15 nog_n4 nog_n3} {
     rect metal3 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
 }
 
-# SG: drain straps of both output devices carry Metal4 and Metal5 over their whole band, and a
-# Metal5 bar over the nMOS joins them across the channel, each piece under the 30 um width
-# past which Metal5 needs slits. The bar and straps are 4 um and wider: at 40 mA
-# peak for under 1 ns in each 10 ns period the rms current is about 5 mA, and the widths keep it
-# under 1 mA/um, the usual electromigration limit of the lower metals.
+# SG: the drain straps of both output devices carry Metal4 and Metal5 over their whole band,
+# and a Metal5 bar over the nMOS joins them across the channel, each piece under the 30 um width
+# past which Metal5 needs slits. Straps and rails are sized by an rms budget of 1 mA per um of
+# width, summed over the layers in parallel, because the kit's layout rules give no current
+# density. An edge carries 14.6 pC as a pulse of about 40 mA peak and 0.7 ns base, which is
+# 6 mA rms in VDDO or VSSO and 9 mA rms in SG at 100 MHz. The SG straps (4.55 um of Metal3,
+# Metal4 and Metal5), the 13.5 um Metal5 bar and the VDDO and VSSO rails (4 um of Metal2 and
+# Metal3) stay under 0.8 mA/um rms and 5 mA/um at the peak.
 foreach band [list $strap(out_p,SG) $strap(out_n,SG)] {
     lassign $band x1 y1 x2 y2
     rect metal4 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
@@ -262,17 +265,19 @@ rect via4 $x_sg [expr {$lower(SG) - 0.1}] [expr {$x_sg + 0.2}] [expr {$lower(SG)
 
 # rails: a 0.3 um Metal1 strip on the ring edges, under the wide-metal class whose 0.22 um space
 # the gate bars inside the rings lack, and Metal2 and Metal3 beyond it, joined to the strip by
-# vias in the gaps between devices
-proc rail {x1 x2 edge side {stacked 1}} {
+# vias in the gaps between devices. VDDO and VSSO carry the output stage's current, so their
+# Metal2 and Metal3 are 4 um each.
+proc rail {x1 x2 edge side width ties} {
     global taps
     set row [expr {$side > 0 ? "top" : "bottom"}]
     rect metal1 $x1 [expr {$edge - $side * 0.16}] $x2 [expr {$edge + $side * 0.14}]
-    if {!$stacked} { return }
+    if {$width == 0} { return }
     set near [expr {$edge + $side * 0.35}]
-    set far [expr {$edge + $side * 1.6}]
+    set far [expr {$near + $side * $width}]
     rect metal3 $x1 $near $x2 $far
     rect metal2 $x1 $near $x2 $far
     rect via2 [expr {$x1 + 0.1}] [expr {min($near, $far) + 0.1}] [expr {$x2 - 0.1}] [expr {max($near, $far) - 0.1}]
+    if {!$ties} { return }
     foreach tap $taps($row) {
         if {$tap < $x1 + 0.3 || $tap > $x2 - 0.3} { continue }
         rect metal2 [expr {$tap - 0.25}] [expr {$edge - $side * 0.16}] [expr {$tap + 0.25}] $near
@@ -280,19 +285,19 @@ proc rail {x1 x2 edge side {stacked 1}} {
     }
 }
 set x_out_p_end [expr {$x_out_p + 30 * $pitch(p) + 1.02}]
-rail $x_left $x_vddh_end $y_vdd 1
-rail [expr {$x_out_p - 1.6}] [expr {$x_out_p_end + 1.6}] $y_vdd 1
-rail $x_left $x_vss_end $y_vss -1
-rail $x_vss_end [expr {$x_right + 0.4}] $y_vss -1 0
-rect metal3 [expr {$x_out_n - 0.2}] [expr {$y_vss - 1.6}] [expr {$x_right + 0.4}] [expr {$y_vss - 0.35}]
+rail $x_left $x_vddh_end $y_vdd 1 1.25 1
+rail [expr {$x_out_p - 1.6}] [expr {$x_out_p_end + 1.6}] $y_vdd 1 4.0 1
+rail $x_left $x_vss_end $y_vss -1 1.25 1
+rail $x_vss_end [expr {$x_right + 0.4}] $y_vss -1 0 0
+rail [expr {$x_out_n - 0.2}] [expr {$x_right + 0.4}] $y_vss -1 4.0 0
 
 # ports on metal, in the schematic's order, then the inner nets that the benches probe
 text DRV metal3 [expr {$x_left + 0.25}] [expr {$lower(DRV) - 0.15}] [expr {$x_left + 0.45}] [expr {$lower(DRV) + 0.15}] 1
 text CLAMP metal3 [expr {$x_left + 0.25}] [expr {$lower(CLAMP) - 0.15}] [expr {$x_left + 0.45}] [expr {$lower(CLAMP) + 0.15}] 1
 text SG metal5 [expr {$nx1 + 0.5}] [expr {$ny2 + 1.0}] [expr {$nx1 + 1.5}] [expr {$ny2 + 2.0}] 1
 text VDDH metal3 [expr {$x_left + 0.2}] [expr {$y_vdd + 0.5}] [expr {$x_left + 1.2}] [expr {$y_vdd + 1.4}] 1
-text VDDO metal3 [expr {$x_out_p_end - 1.2}] [expr {$y_vdd + 0.5}] [expr {$x_out_p_end - 0.2}] [expr {$y_vdd + 1.4}] 1
-text VSSO metal3 [expr {$x_right - 1.2}] [expr {$y_vss - 1.4}] [expr {$x_right - 0.2}] [expr {$y_vss - 0.5}] 1
+text VDDO metal3 [expr {$x_out_p_end - 1.2}] [expr {$y_vdd + 0.5}] [expr {$x_out_p_end - 0.2}] [expr {$y_vdd + 4.2}] 1
+text VSSO metal3 [expr {$x_right - 1.2}] [expr {$y_vss - 4.2}] [expr {$x_right - 0.2}] [expr {$y_vss - 0.5}] 1
 text VSS metal3 [expr {$x_left + 0.2}] [expr {$y_vss - 1.4}] [expr {$x_left + 1.2}] [expr {$y_vss - 0.5}] 1
 foreach net {PA NB PG NG CG} {
     text $net metal3 [expr {$x_left + 0.25}] [expr {$upper($net) - 0.15}] [expr {$x_left + 0.45}] [expr {$upper($net) + 0.15}]
