@@ -3,9 +3,25 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the requirements and the
 plan, each working concrete failing cases through it. A second reading of the plan and the
-specification added case S1. Each line gives the failing case, its severity, the fix or the reason
-for none, the test or run that covers it, and its state. "Run A" is the whole
-``signoff run signoff/astgate.toml`` on the sources of commit 44e9223, on the schematic.
+specification added case S1, and a reading before the core was drawn added R12 to R16. Each line
+gives the failing case, its severity, the fix or the reason for none, the test or run that covers
+it, and its state. The runs named are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and sources
+     - Netlist
+   * - A
+     - ``signoff run signoff/astgate.toml`` on commit 44e9223
+     - the first cut, all schematic with estimated wire loads
+   * - B
+     - ``signoff run signoff/astgate.toml`` on commit f8944d7
+     - the core extracted from its layout, the Schmitt and pdctl schematic
+   * - C
+     - ``signoff run signoff/astgate_core.toml`` on commit f8944d7
+     - the core alone, extracted
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +40,12 @@ for none, the test or run that covers it, and its state. "Run A" is the whole
      - The switch is w = 2000u with ng = 200, and every device wider than 10 um is split into
        fingers of at most 10 um.
      - Row gate_charge (qg_pc at tt, 15 pC to 21 pC), pytest test_no_finger_wider_than_10um.
-     - Fingers met. Qg is 14.65 pC at tt (run A), so the load is real, but it lies under the 15 pC
-       bound. The bound came from a hand estimate of 5.5 pF, and the kit's model of the specified
-       switch gives 14.7 pC with an ideal ramp drive in a scratch run
-       outside the project. The row stays open in the pending list.
+     - Fingers met. Qg is 14.65 pC at tt (runs A and B), under the 15 pC bound. Three recorded
+       attempts stand in the row's out_of_reach: the switch alone under an ideal 1 ns ramp takes
+       14.66 pC, the hand estimate of 5.5 pF used the drawn length where the kit's model has an
+       effective 0.350 um and less channel capacitance, and the specified ng = 200 switch on its
+       330 ohm load is the one simulated (ng = 1 would read 1.85 pC). The row stays open in the
+       pending list as a figure of the load.
    * - R2
      - An interlock through whole predriver chains stacks the turn-off of one chain and the turn-on
        of the other, 2.4 ns at ss_hot.
@@ -35,14 +53,15 @@ for none, the test or run that covers it, and its state. "Run A" is the whole
      - Both chains run in parallel from DRV, and only the final stages wait for the opposite gate
        to be sensed off.
      - delay_rise and delay_fall at ss_hot and fs_hot, dead times printed by the switching bench.
-     - Met. Delays 1.37 ns and 1.60 ns at ss_hot, 1.22 ns and 1.42 ns at fs_hot, dead times
-       216 ps and 204 ps at ss_hot (run A).
+     - Met. Delays 1.66 ns and 1.71 ns at ss_hot, 1.48 ns and 1.52 ns at fs_hot, dead times
+       250 ps and 224 ps at ss_hot on the extracted core (run B); 1.37 ns and 1.60 ns at ss_hot on
+       the schematic (run A).
    * - R3
      - Odd and even chains with the stated polarities deadlock with both output devices off.
      - serious
      - Both chains are non-inverting, and the final stages are a NAND for PG and a NOR for NG.
      - function_tt and function.
-     - Met, 8 of 8 cycles at every corner (run A).
+     - Met, 8 of 8 cycles at every corner (runs A and B).
    * - R4
      - A shoot-through window that starts at the input edge holds the turning-off device's own
        gate charge, so a clean stage reads negative and real crowbar can hide.
@@ -51,14 +70,17 @@ for none, the test or run that covers it, and its state. "Run A" is the whole
        raise (see S1 for which currents).
      - pytest known answers (displacement-only pulse, overlapping pulses in both orders), and the
        planted interlock fault on shoot_rise.
-     - Met. The fault reads 6.9 % to 15.6 % against 0.085 % at most without it (run A).
+     - Met. The fault reads 40.1 % to 45.8 % against 0.133 % at most without it on the extracted
+       core (run B); 6.9 % to 15.6 % on the schematic (run A).
    * - R5
      - The arming latch sets on the gated input right after release, so a release during a PWM
        high gives a runt pulse.
      - serious
      - Power-down holds S high through HOLD, and the latch sets only on a real low of S.
      - Wake bench and its own row wake_runts; the logic bench once the RTL exists.
-     - Wake met, no runt at any corner (run A). The logic bench is not built yet.
+     - Wake met, no runt at any corner (runs A and B). The first run on the extracted core missed
+       at ss_hot, where a 1 ns low pulse left SG at 0.41 V, and was mended in the n chain (see the
+       design failures). The logic bench is not built yet.
    * - R6
      - With the first threshold targets, VTH(0) at sf_cold leaves under 0.5 V of headroom and the
        range at fs_hot falls to 0.38 V.
@@ -66,20 +88,20 @@ for none, the test or run that covers it, and its state. "Run A" is the whole
      - The window is placed low with a strong nMOS stack (VTL about 1.1 V at 3.0 V).
      - Thresholds bench at all five corners with 30 mismatch samples.
      - Met. Range at least 0.756 V (fs_hot), headroom at least 0.875 V (sf_cold, 3.0 V), VTL
-       spread at most 6.7 mV (run A).
+       spread at most 6.7 mV (runs A and B, the Schmitt being schematic in both).
    * - R7
      - At 450/220 um with a taper of 3 the driver takes about 42 pJ at tt.
      - minor
      - Output stage 300/150 um, taper of 4 or more.
      - Row energy at tt.
-     - Met, 30.7 pJ (run A).
+     - Met, 30.1 pJ on the extracted core (run B), 30.7 pJ on the schematic (run A).
    * - R8
      - About 160 CPU-minutes of simulation would push CI past its aim.
      - minor
      - Short benches with a bounded maximum time step, and the time of each CI run recorded.
      - Wall time of the CI run.
-     - Run A took 7.1 minutes on 8 cores (55 CPU-minutes). The first whole CI run on a fresh
-       clone took 461 s on 8 cores.
+     - Run A took 7.1 minutes on 8 cores (55 CPU-minutes), run B 8.6 minutes (66 CPU-minutes)
+       and run C 16 s. The CI time of each landing is in its closing note.
    * - R9
      - With PD low at time zero the latch can start metastable.
      - minor
@@ -92,7 +114,7 @@ for none, the test or run that covers it, and its state. "Run A" is the whole
      - The clamp's gate is CLAMP and PG sensed high, from a sense that trips only once the pMOS
        is off.
      - Wake bench, clamp_crowbar_pc.
-     - Under 1e-4 pC at every corner (run A).
+     - Under 1e-4 pC at every corner (runs A and B).
    * - R11
      - An inverted or late switch gate scores 8 good cycles.
      - minor
@@ -110,4 +132,50 @@ for none, the test or run that covers it, and its state. "Run A" is the whole
      - The planted interlock fault on shoot_rise, and pytest known answers for both measures.
      - Fixed. Under the fault the channel measure reads 6.94 % and the pin measure 5.01 % at
        ss_hot, 7.09 % and 5.07 % at fs_hot (run A), so the pin measure would have passed the fault
-       at a corner with a little less crowbar.
+       at a corner with a little less crowbar. On the extracted core the channel currents are
+       summed over every finger (R12).
+   * - R12
+     - The extraction writes one device a gate stripe and renumbers them, so a probe renamed to one
+       finger reads one finger of thirty and lets a crowbar fifteen times too large pass.
+     - serious
+     - model/probes.py finds every output finger by its nets in the simulated netlist (VDDO to
+       SG, SG to VSSO, SG to VSS), and the switching and wake benches sum their channel currents.
+       It fails unless the widths add up to 300 um, 150 um and 20 um.
+     - pytest on small netlists (schematic-style, extracted with renumbered fingers, a missing
+       finger, a device on a wrong net), and the interlock fault on the extracted run.
+     - Fixed. The switching decks of run B probe 30 pMOS and 15 nMOS fingers, and the fault is
+       caught at every corner.
+   * - R13
+     - Once the core has a layout, a fault patched into the nog schematic alone no longer reaches
+       the simulated netlist, and LVS mismatches.
+     - serious
+     - The patch ties the NG sense of the PG stage to VDDH in cells/astgate_nog.sch and in
+       layout/astgate_core.tcl together.
+     - The faults group of the whole run, on spec:shoot_rise.
+     - Fixed. Caught on the extracted core at every corner (run B).
+   * - R14
+     - The pdctl logic alone has no clock, so its setup and hold rows could not fail, and its 1.2 V
+       cells are not the hv cell that acts in the benches.
+     - serious
+     - The flow takes the phase-shed sequencer with its 200 MHz clock, and a replay bench holds the
+       pdctl view to the transistor cell.
+     - flow_setup, flow_hold and the replay bench.
+     - Not built yet. The logic, its flow and the replay bench come with the model.
+   * - R15
+     - The drawn core's configuration of kind analog had no locked limits to include.
+     - serious
+     - The lock holds astgate_core.limits.toml with the row core_edge_time, which
+       signoff/astgate_core.toml includes.
+     - ``signoff run signoff/astgate_core.toml`` in CI.
+     - Met. core_edge_time 0.479 ns at ss_hot, with drc, lvs and pex passed (run C).
+   * - R16
+     - A VPX branch of half its width still passes the locked threshold rows, and a test of the
+       model's fit against the thresholds bench cannot see it, because the fault moves both.
+     - minor
+     - An own test holds the model's fitted range and VTH at VPX = 0 to the datasheet's typical
+       values.
+     - The fault's entry with command and says.
+     - Confirmed, fix not built yet. A scratch copy with M3 and M4 of the Schmitt at 7.5 um gave
+       a range of 0.547 V and VTH(0) of 1.736 V at tt against 0.938 V and 2.128 V clean, above
+       the 0.4 V limit. The test comes with the model.
+

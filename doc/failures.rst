@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix.
+Each failure met while building the driver and drawing its core, with its cause and fix.
 
 Timestep too small in the thresholds bench
    About one mismatch run in five stopped with "timestep too small" at the input pin, at the snap
@@ -38,8 +38,8 @@ First core over its energy share
 
 pMOS drain and source swapped in the schematics
    The first schematics put pMOS labels at the nMOS pin positions, which swaps drain and source
-   on the kit's pMOS symbol, whose source pin is at the top. The generator now places each
-   device's source by its kind, and the netlists were read back to confirm.
+   on the kit's pMOS symbol, whose source pin is at the top. Each pMOS now has its source at the
+   top pin, and the netlists were read back to confirm.
 
 Shoot-through read zero on every edge
    The pMOS channel current had been negated, but the kit's PSP model reports it positive when the
@@ -67,3 +67,47 @@ CI verdict gate read the whole verdict line
    The first CI run on a fresh clone ended in SIGNOFF OPEN but failed, because the gate matched
    only a bare "SIGNOFF OPEN" line and the tool prints the verdict with a summary after it. The
    gate now takes the verdict word followed by a space or the end of the line.
+
+Ideal elements in the drawn core's schematic
+   The first LVS of the core failed because predrv, nog and out still held their estimated wire
+   loads (cparasitic), which a layout cannot draw. The loads went from those three cells, and the
+   extracted capacitance takes their place.
+
+Wide Metal1 rails against the generator's gate bars
+   The first rails were 1.7 um of Metal1 laid over the ring edges. That is wide metal, whose space
+   is 0.22 um, and the gate bars inside the generator's rings sit 0.185 um from the ring (twelve
+   M1.e errors). The rails are now a 0.3 um Metal1 strip on the rings, joined by vias in the gaps
+   between devices to Metal2 and Metal3 beyond it.
+
+Metal5 plate over the slit width
+   One Metal5 plate over both output devices was 32 um wide, past the 30 um at which Metal5 needs
+   slits (Slt.c). It is now a strap over the pMOS drains and a 13.5 um bar over the nMOS.
+
+Via pads of 1 um fingers under the minimum area
+   The Metal2 and Metal3 pads over the 1 um fingers were 0.2 um by 0.6 um, under the 0.144 um2
+   minimum area. The pads are 0.06 um wider.
+
+VSSO shorted to VSS
+   The Metal1 strip under the output nMOS was drawn with a Metal3 rail of its own that touched the
+   VSS rail and the VSSO rail, which LVS reported as the two ports shorted. The strip under the
+   output nMOS is Metal1 alone.
+
+Narrow low pulse lost after extraction
+   The first whole run on the extracted core (run 1, on commit 38edf47) missed the row
+   wake_runts at ss_hot. In the 90 % duty train the 1 ns low PWM pulse took SG only down to
+   0.41 V, above 10 % of VDDH, so two pulses merged. The schematic had passed (run A). The
+   rising path to NG's turn-off (DRV, NBN, NB, NG) is two stages shorter than the falling path to
+   NG's turn-on (DRV, PAN, PA, PG, PGON, NG), so NG's high pulse was cut, and the extraction
+   added enough delay to lose it. Three widths of the n chain's second pMOS were tried at
+   ss_hot: 10 um left SG at 0.115 V and 8 um at 0.086 V, and 5 um met the row too but raised the
+   rising delay to 1.85 ns. It is now 8 um in one finger (from 16 um in two), which also brings the
+   delay difference at ss_hot from 0.21 ns to 0.05 ns. Run B meets the row at every corner.
+
+What the extraction moved
+   Against the schematic with its estimated wire loads (run A), the extracted core (run B, with
+   the n chain mended) is 0.1 ns to 0.3 ns slower on each edge at ss_hot (delays 1.66 ns and
+   1.71 ns against 1.37 ns and 1.60 ns) and its dead times grow by about 30 ps, because the
+   extraction holds 553 fF of wiring against the 202 fF of estimates in the three cells. Rise
+   and fall times stay within 25 ps, since the switch gate dominates them, and the energy at tt
+   falls from 30.7 pJ to 30.1 pJ.
+

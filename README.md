@@ -7,8 +7,10 @@ VPX, after "CBiCMOS Driver for Switching Power MOSFET Transistors" (Section 4, F
 pin gates the input and clamps the switch gate low. Every device is sg13_hv MOS on VDDH = 3.3 V
 (3.0 V to 3.6 V, 0 C to 100 C).
 
-This first cut is the whole driver as schematic transistors. The core (predriver, non-overlap
-generator and output stage) is not drawn yet, so every figure below is from the schematic.
+The core (predriver, non-overlap generator and output stage) is drawn in Magic by one Tcl script
+and passes the kit's DRC and LVS, and its extracted netlist, with its wiring capacitance, is what
+every bench that holds the core simulates. The Schmitt input and the power-down control stay
+schematic, with their estimated wire loads.
 
 ## Block diagram
 
@@ -43,47 +45,68 @@ CLAMP and PG sensed high, so the clamp never fights the output pMOS.
 
 ## Results
 
-Figures from the schematic, at the five corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V
-100 C, ff_cold 3.6 V 0 C, sf_cold 3.0 V 0 C, fs_hot 3.0 V 100 C). Rows with mismatch hold in every
-sample. "run A" is `signoff run signoff/astgate.toml` on the sources of commit 44e9223
-(7.1 minutes on 8 cores).
+Figures at the five corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 100 C, ff_cold
+3.6 V 0 C, sf_cold 3.0 V 0 C, fs_hot 3.0 V 100 C), worst corner first. Rows with mismatch hold in
+every sample. The extracted column comes from the core drawn and extracted, the schematic column
+from the first cut, which was all schematic with estimated wire loads.
 
-| Figure | Limit | Value | Worst corner | Netlist | Run |
-|---|---|---|---|---|---|
-| PWM cycles reproduced rail to rail, of 8 | at least 8 | 8 | every corner | schematic | A |
-| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.500 ns | ss_hot | schematic | A |
-| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.360 ns | ss_hot | schematic | A |
-| propagation delay, rising | at most 2.0 ns | 1.372 ns | ss_hot | schematic | A |
-| propagation delay, falling | at most 2.0 ns | 1.600 ns | ss_hot | schematic | A |
-| rise-to-fall delay difference | at most 0.5 ns | 0.228 ns | ss_hot | schematic | A |
-| rise-to-fall delay difference, 20 mismatch samples at each corner | at most 0.5 ns | 0.238 ns | ss_hot, sample 19 | schematic | A |
-| shoot-through, rising edge | at most 5 % | 0.085 % | ff_cold | schematic | A |
-| shoot-through, falling edge | at most 5 % | 0.687 % | ff_cold | schematic | A |
-| driver energy per cycle | at most 36 pJ at tt | 30.7 pJ | tt | schematic | A |
-| VTH range, VPX 0 to VDDH, 30 mismatch samples at each corner | at least 0.4 V | 0.756 V | fs_hot, sample 23 | schematic | A |
-| VDDH less the highest VTH at 3.0 V, 30 samples | at least 0.5 V | 0.875 V | sf_cold, sample 1 | schematic | A |
-| VTL spread over VPX, 30 samples | at most 0.1 V | 6.7 mV | ff_cold, sample 17 | schematic | A |
-| SG through power-down and wake, PWM low | at most 0.5 V | 2.5 mV | ff_cold | schematic | A |
-| wake edge delay, 5 ns after release | at most 2.0 ns | 1.371 ns | ss_hot | schematic | A |
-| power-down supply current at 100 C | at most 1 uA (stretch) | 0.128 uA | ff_cold | schematic | A |
-| runt pulses at SG on wake and power-down entry (own row) | none | 0 | every corner | schematic | A |
-| switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed | tt | schematic | A |
-| model's delay against the transistors | at most 15 % | not built | | | |
-| power-down logic bench, reset test, flow slack and routing | as locked | not built | | | |
-| core area | reported | not drawn | | | |
+| Run | Command | Sources | Netlist |
+|---|---|---|---|
+| A | `signoff run signoff/astgate.toml` | commit 44e9223 | all schematic (7.1 minutes on 8 cores) |
+| B | `signoff run signoff/astgate.toml` | commit f8944d7 | core extracted, Schmitt and pdctl schematic (8.6 minutes on 8 cores) |
+| C | `signoff run signoff/astgate_core.toml` | commit f8944d7 | core alone, extracted (16 s); SIGNOFF PASS |
 
-Other figures of run A at tt: delays 0.992 ns rising and 1.110 ns falling, dead time at the output
-gates 152 ps on the rising edge and 133 ps on the falling edge (ss_hot 216 ps and 204 ps), clamp
-crowbar charge under 1e-4 pC at every corner, and power-down current 0.09 uA at 100 C. Thresholds
-of `signoff sim signoff/astgate.toml thresholds --corner tt` on the same sources (3.3 V): VTL 1.18 V at every VPX, VTH 2.13 V, 1.97 V, 1.57 V,
-1.20 V and 1.19 V at VPX = 0, 1/4, 1/2, 3/4 and 1 of VDDH.
+| Figure | Limit | Extracted (run B) | Schematic (run A) |
+|---|---|---|---|
+| PWM cycles reproduced rail to rail, of 8 | at least 8 | 8, every corner | 8, every corner |
+| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.479 ns, ss_hot | 0.500 ns, ss_hot |
+| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.354 ns, ss_hot | 0.360 ns, ss_hot |
+| propagation delay, rising | at most 2.0 ns | 1.661 ns, ss_hot | 1.372 ns, ss_hot |
+| propagation delay, falling | at most 2.0 ns | 1.710 ns, ss_hot | 1.600 ns, ss_hot |
+| rise-to-fall delay difference | at most 0.5 ns | 0.050 ns, ss_hot | 0.228 ns, ss_hot |
+| the same, 20 mismatch samples at each corner | at most 0.5 ns | 0.065 ns, ss_hot sample 3 | 0.238 ns, ss_hot sample 19 |
+| shoot-through, rising edge | at most 5 % | 0.0007 %, ff_cold | 0.085 %, ff_cold |
+| shoot-through, falling edge | at most 5 % | 0.133 %, ff_cold | 0.687 %, ff_cold |
+| driver energy per cycle | at most 36 pJ at tt | 30.1 pJ, tt | 30.7 pJ, tt |
+| VTH range, VPX 0 to VDDH, 30 samples | at least 0.4 V | 0.756 V, fs_hot sample 23 (schematic by design) | 0.756 V, fs_hot sample 23 |
+| VDDH less the highest VTH at 3.0 V, 30 samples | at least 0.5 V | 0.875 V, sf_cold sample 1 (schematic by design) | 0.875 V, sf_cold sample 1 |
+| VTL spread over VPX, 30 samples | at most 0.1 V | 6.7 mV, ff_cold sample 17 (schematic by design) | 6.7 mV, ff_cold sample 17 |
+| SG through power-down and wake, PWM low | at most 0.5 V | 1.5 mV, ff_cold | 2.5 mV, ff_cold |
+| wake edge delay, 5 ns after release | at most 2.0 ns | 1.660 ns, ss_hot | 1.371 ns, ss_hot |
+| power-down supply current at 100 C | at most 1 uA (stretch) | 0.124 uA, ff_cold | 0.128 uA, ff_cold |
+| runt pulses at SG on wake and power-down entry (own row) | none | 0, every corner | 0, every corner |
+| switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed | 14.65 pC, missed |
+| core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.479 ns, ss_hot (run C) | |
+| core area | reported | 6534 um2 (runs B and C) | |
+| model's delay against the transistors | at most 15 % | not built | |
+| power-down logic bench, reset test, flow slack and routing | as locked | not built | |
 
-The switch-gate charge misses the project's own bound of 15 pC. That bound came from a hand
-estimate of 5.5 pF for the switch, and the kit's model of the specified switch gives 14.7 pC with
-an ideal ramp drive (a scratch run outside the project), so the figure belongs to the load and not
-to the driver. The row stays open in signoff/pending.
+signoff's table labels the rows of run B "met on the schematic", because the Schmitt and pdctl in
+the same benches stay schematic; the decks of run B hold the core as extracted (each run folder's
+cells.spice opens with "astgate_core, extracted by Magic", with no estimated wire load in it). The
+planted faults are caught: the interlock fault, tied in the layout and the schematic alike, reads
+shoot_rise 40.1 % to 45.8 % on the extracted core (run B), and the output nMOS drawn without its
+substrate ties fails the drc item of the core on LU.b (run C).
+
+Other figures of run B at tt: delays 1.187 ns rising and 1.183 ns falling, dead times at the
+output gates 175 ps on the rising edge and 151 ps on the falling edge (ss_hot 250 ps and 224 ps),
+and clamp crowbar charge under 1e-4 pC at every corner. The crossing corners (slow and cold, fast
+and hot at low supply, passives against transistors, and the switch drain at 3.6 V) are recorded
+in doc/corners.rst, every row met.
+
+The switch-gate charge misses the project's own bound of 15 pC. The bound came from a hand
+estimate of 5.5 pF for the switch, and three recorded attempts (the switch alone under an ideal
+ramp, a hand calculation from the kit's model parameters, and a check of its fingering and drain
+load) show that the kit's model of the specified switch takes 14.66 pC on its own, so the figure
+belongs to the load and not to the driver. The row stays open in signoff/pending.
 
 ![switching at tt](doc/switching_tt.png)
+
+One PWM cycle at tt on the extracted core (run B), drawn by doc/plot_switching.py.
+
+![layout of astgate_core](doc/astgate_core_layout.png)
+
+astgate_core as built by `make layout`, drawn by doc/plot_layout.py. doc/layout.rst describes it.
 
 ## Tools
 
@@ -91,43 +114,60 @@ The project needs these tools on the machine:
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off command: runs the benches at every corner and mismatch sample and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failed stands in signoff/pending |
+| signoff | the project's sign-off command: runs the benches at every corner and mismatch sample, the kit's DRC and LVS and the extraction, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failed stands in signoff/pending |
 | ngspice 45 | simulation, one thread a run |
 | xschem | netlists the leaf cells from source |
-| IHP SG13G2 under PDK_ROOT | models (ngspice, with OSDI) and xschem symbols |
-| Python 3 with numpy, pytest | measurement module and its tests |
+| Magic 8.3 | draws the core from layout/astgate_core.tcl |
+| KLayout Python module ($PYTHON_EXE) | the wide-metal spacing check and the layout plot |
+| IHP SG13G2 under PDK_ROOT | models (ngspice, with OSDI), xschem symbols, Magic tech and device generators |
+| Python 3 with numpy, pytest | measurement module, probe finder and their tests |
 
 ## Use
 
-The driver switching at tt, printing its figures:
+The driver switching at tt on the extracted core, printing its figures and rows and naming the
+rows missed (it fails only when the run fails or a figure is missing):
 
     make tt
 
-The tests (netlist, pytest, the whole `signoff run`, and the pending list):
+The tests (netlists, layout, pytest, the wide-metal check, both `signoff run`s and the pending
+list):
 
     make check
 
-`bash .ci/run` installs what the tests need and calls `make check`. It fails unless the last line of
-`signoff run` is SIGNOFF PASS or SIGNOFF OPEN. What is not met or not built yet stands in
-signoff/pending, which CI prints.
+`bash .ci/run` installs what the tests need and calls `make check`. It fails unless
+`signoff run signoff/astgate_core.toml` ends SIGNOFF PASS and `signoff run signoff/astgate.toml`
+ends SIGNOFF PASS or SIGNOFF OPEN. What is not met or not built yet stands in signoff/pending,
+which CI prints. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | runs layout/astgate_core.tcl in batch Magic, writing build/layout/astgate_core.mag and .gds |
+| `make rules` | the project's own wide-metal spacing check on the built GDS |
+| `make crossings` | the crossing corners of benches/crossings.toml, bench by bench, outside CI |
+| `make signoff` | both `signoff run`s, without the tests |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | the five leaf cells as xschem schematics and symbols, generated by cells/generate_cells.py from its size table |
+| cells/ | the five leaf cells as xschem schematics and symbols, drawn by hand |
 | netlist/ | astgate_core and astgate_driver, hand-written SPICE |
-| benches/ | ngspice decks: switching, thresholds, powerdown, wake, and the driver fixture that the three whole-driver decks include |
-| model/ | measure.py, which computes the switching, powerdown and wake figures from the saved waveforms |
-| signoff/ | configuration, the locked limits, the pending list |
+| layout/ | astgate_core.tcl (the core in Magic) and wide_metal_space.py (the wide-metal spacing check) |
+| benches/ | ngspice decks (switching, thresholds, powerdown, wake, core, load_charge and the driver fixture), and crossings.toml |
+| model/ | measure.py (figures from the saved waveforms), probes.py (output devices by their nets) and run_bench.py (writes and runs the switching and wake decks) |
+| signoff/ | configurations of the driver and the drawn core, the locked limits, the pending list |
 | tests/ | pytest, cases/ (own inputs), faults/ (planted faults as patches) |
-| doc/ | design review, failure notes, and the switching plot with its generator plot_switching.py |
+| doc/ | design review, failure notes, layout notes, corner crossings, and the plots with their scripts |
 
 ## Measurement notes
 
 Shoot-through on an edge is the integral of max(0, min(i_p, i_n)) over the half period after the
 edge, where i_p and i_n are the channel currents of the output pMOS and nMOS taken from the device
-models, over the switch-gate charge of that edge. The VDDO and VSSO pin currents carry the output
-devices' gate displacement current and read about 2 points low (see doc/design_review.rst), so the
-switching bench prints them only for comparison (shoot_rise_pin_pct, shoot_fall_pin_pct). Driver
-energy is the energy from VDDH and VDDO over one period less the switch-gate charge times VDDH.
+models, over the switch-gate charge of that edge. The extraction writes one device a gate stripe
+and renumbers them, so model/probes.py finds every output finger by its nets in the simulated
+netlist (VDDO to SG, SG to VSSO, and SG to VSS for the clamp) and the bench sums their currents;
+it fails unless the widths add up to 300 um, 150 um and 20 um. The VDDO and VSSO pin currents
+carry the output devices' gate displacement current and read low (see doc/design_review.rst), so
+the switching bench prints them only for comparison (shoot_rise_pin_pct, shoot_fall_pin_pct).
+Driver energy is the energy from VDDH and VDDO over one period less the switch-gate charge times
+VDDH.
