@@ -156,29 +156,37 @@ proc drop {net x y1 y2 row width} {
     set start($net) [expr {min($start($net), $x - 0.1)}]
 }
 
-# top row, pMOS on VDDH
-set x [expr {$x_jumper + 1.0}]
-foreach {name w nf drain source gate} {
-    pre_p1   3  1 PAN   VDDH  DRV
-    pre_p3  10  1 PA    VDDH  PAN
-    pre_p5   2  1 NBN   VDDH  DRV
-    pre_p7   8  1 NB    VDDH  NBN
-    nog_p1  40  4 PG    VDDH  PA
-    nog_p2   2  1 PG    VDDH  NGOFF
-    nog_p11 1.5 1 PGON  VDDH  PG
-    nog_p19  6  1 PGHIN VDDH  PG
-    nog_p13  2  1 ARMED VDDH  CLAMP
-    nog_p16  6  1 CG    local PGHIN
-    nog_p15  6  1 local VDDH  ARMED
-    nog_p9  20  2 NGOFF VDDH  NG
-    nog_p5  70  7 local VDDH  NB
-} {
-    device $name p $w 0.4 $nf $x top $drain $source $gate
-    set x [expr {$x + $nf * $pitch(p) + 1.02 + $gap}]
+# a row of devices from the left edge, 2.4 um apart; returns the right end of the last one.
+# The drain band is inner (channel side) unless the table says outer: NG of nog_p6 and PG of
+# nog_n3 stay on the rail side so that NGM and PGM can strap to their neighbours at the channel
+# side.
+proc row {kind l side table} {
+    global pitch gap x_jumper
+    set x [expr {$x_jumper + 1.0}]
+    foreach {name w nf drain source gate band} $table {
+        device $name $kind $w $l $nf $x $side $drain $source $gate $band
+        set x [expr {$x + $nf * $pitch($kind) + 1.02 + $gap}]
+    }
+    return [expr {$x - $gap}]
 }
-# NG stays on the rail side so that NGM can strap to nog_p5 at the channel side
-device nog_p6 p 70 0.4 7 $x top NG local PGON outer
-set x [expr {$x + 7 * $pitch(p) + 1.02}]
+
+# top row, pMOS on VDDH
+set x [row p 0.4 top {
+    pre_p1   3  1 PAN   VDDH  DRV   inner
+    pre_p3  10  1 PA    VDDH  PAN   inner
+    pre_p5   2  1 NBN   VDDH  DRV   inner
+    pre_p7   8  1 NB    VDDH  NBN   inner
+    nog_p1  40  4 PG    VDDH  PA    inner
+    nog_p2   2  1 PG    VDDH  NGOFF inner
+    nog_p11 1.5 1 PGON  VDDH  PG    inner
+    nog_p19  6  1 PGHIN VDDH  PG    inner
+    nog_p13  2  1 ARMED VDDH  CLAMP inner
+    nog_p16  6  1 CG    local PGHIN inner
+    nog_p15  6  1 local VDDH  ARMED inner
+    nog_p9  20  2 NGOFF VDDH  NG    inner
+    nog_p5  70  7 local VDDH  NB    inner
+    nog_p6  70  7 NG    local PGON  outer
+}]
 set x_vddh_end [expr {$x + 0.2}]
 
 # output pMOS on its own VDDO rail, 4 um on from the VDDH n-wells (NW.b1)
@@ -186,38 +194,27 @@ set x_out_p [expr {$x + 4.0}]
 device out_p p 300 0.4 30 $x_out_p top SG VDDO PG
 
 # bottom row, nMOS on VSS
-set x [expr {$x_jumper + 1.0}]
-foreach {name w nf drain source gate} {
-    pre_n2  1.5 1 PAN   VSS   DRV
-    pre_n4   8  1 PA    VSS   PAN
-    pre_n6  1.5 1 NBN   VSS   DRV
-    pre_n8   6  1 NB    VSS   NBN
-    nog_n4  50  5 local VSS   PA
-} {
-    device $name n $w 0.45 $nf $x bottom $drain $source $gate
-    set x [expr {$x + $nf * $pitch(n) + 1.02 + $gap}]
-}
-# PG stays on the rail side so that PGM can strap to nog_n4 at the channel side
-device nog_n3 n 50 0.45 5 $x bottom PG local NGOFF outer
-set x [expr {$x + 5 * $pitch(n) + 1.02 + $gap}]
-foreach {name w nf drain source gate} {
-    nog_n12 16  2 PGON  VSS   PG
-    nog_n20  1  1 PGHIN VSS   PG
-    nog_n14  1  1 ARMED VSS   CLAMP
-    nog_n17  2  1 CG    VSS   ARMED
-    nog_n18  2  1 CG    VSS   PGHIN
-    nog_n10 1.5 1 NGOFF VSS   NG
-    nog_n7  16  2 NG    VSS   NB
-    nog_n8   2  1 NG    VSS   PGON
-    out_clamp 20 2 SG   VSS   CG
-} {
-    device $name n $w 0.45 $nf $x bottom $drain $source $gate
-    set x [expr {$x + $nf * $pitch(n) + 1.02 + $gap}]
-}
-set x_vss_end [expr {$x - $gap + 0.2}]
+set x [row n 0.45 bottom {
+    pre_n2  1.5 1 PAN   VSS   DRV   inner
+    pre_n4   8  1 PA    VSS   PAN   inner
+    pre_n6  1.5 1 NBN   VSS   DRV   inner
+    pre_n8   6  1 NB    VSS   NBN   inner
+    nog_n4  50  5 local VSS   PA    inner
+    nog_n3  50  5 PG    local NGOFF outer
+    nog_n12 16  2 PGON  VSS   PG    inner
+    nog_n20  1  1 PGHIN VSS   PG    inner
+    nog_n14  1  1 ARMED VSS   CLAMP inner
+    nog_n17  2  1 CG    VSS   ARMED inner
+    nog_n18  2  1 CG    VSS   PGHIN inner
+    nog_n10 1.5 1 NGOFF VSS   NG    inner
+    nog_n7  16  2 NG    VSS   NB    inner
+    nog_n8   2  1 NG    VSS   PGON  inner
+    out_clamp 20 2 SG   VSS   CG    inner
+}]
+set x_vss_end [expr {$x + 0.2}]
 
 # output nMOS: 22 um clear of the clamp's ring, so that its own ring is its only tie (LU.b)
-set x_out_n [expr {$x - $gap + 22.0}]
+set x_out_n [expr {$x + 22.0}]
 device out_n n 150 0.45 15 $x_out_n bottom SG VSSO NG
 set x_right [expr {$x_out_n + 15 * $pitch(n) + 1.02}]
 set x_right [expr {max($x_right, $x_out_p + 30 * $pitch(p) + 1.02)}]
