@@ -1,13 +1,9 @@
-# astgate_core in Magic: predriver, non-overlap generator and output stage.
 # run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/astgate_core.tcl
 #
-# pMOS sit in the top row under the VDDH rail, nMOS in the bottom row over the VSS rail, and
-# every gate and drain is joined through a channel of horizontal Metal3 tracks between the rows.
-# Top-row devices drop on Metal4 into the upper half of the channel, bottom-row devices rise into
-# the lower half, and a net used by both rows has a track in each half, joined by a Metal4 jumper
-# at the left edge. The output pMOS closes the top row on its own VDDO rail. The output nMOS
-# stands alone at the right end of the bottom row, more than 20 um from any other substrate tie,
-# and its drains meet the pMOS drains on a Metal5 plate (SG).
+# pMOS in the top row, nMOS in the bottom row, and a channel of Metal3 tracks between them: each
+# row reaches its own half of the channel on Metal4, and a Metal4 jumper at the left edge joins
+# the two tracks of a net. The output nMOS stands more than 20 um from every other substrate tie,
+# so that its own ring is what meets LU.b.
 
 load astgate_core -force
 snap internal

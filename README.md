@@ -83,7 +83,7 @@ from the first cut, which was all schematic with estimated wire loads.
 
 signoff's table labels the rows of run B "met on the schematic", because the Schmitt and pdctl in
 the same benches stay schematic; the decks of run B hold the core as extracted (each run folder's
-cells.spice opens with "astgate_core, extracted by Magic", with no estimated wire load in it). The
+cells.spice opens with "astgate_core, extracted by Magic", with no estimated wire load inside the core). The
 planted faults are caught: the interlock fault, tied in the layout and the schematic alike, reads
 shoot_rise 40.1 % to 45.8 % on the extracted core (run B), and the output nMOS drawn without its
 substrate ties fails the drc item of the core on LU.b (run C).
