@@ -172,16 +172,16 @@ set x [row p 0.4 top {
     pre_p3  10  1 PA    VDDH  PAN   inner
     pre_p5   2  1 NBN   VDDH  DRV   inner
     pre_p7   8  1 NB    VDDH  NBN   inner
-    nog_p1  40  4 PG    VDDH  PA    inner
-    nog_p2   2  1 PG    VDDH  NGOFF inner
-    nog_p11 1.5 1 PGON  VDDH  PG    inner
     nog_p19  6  1 PGHIN VDDH  PG    inner
+    nog_p11 1.5 1 PGON  VDDH  PG    inner
+    nog_p9  20  2 NGOFF VDDH  NG    inner
     nog_p13  2  1 ARMED VDDH  CLAMP inner
     nog_p16  6  1 CG    local PGHIN inner
     nog_p15  6  1 local VDDH  ARMED inner
-    nog_p9  20  2 NGOFF VDDH  NG    inner
     nog_p5  70  7 local VDDH  NB    inner
     nog_p6  70  7 NG    local PGON  outer
+    nog_p2   2  1 PG    VDDH  NGOFF inner
+    nog_p1  40  4 PG    VDDH  PA    inner
 }]
 set x_vddh_end [expr {$x + 0.2}]
 
@@ -195,14 +195,14 @@ set x [row n 0.45 bottom {
     pre_n4   8  1 PA    VSS   PAN   inner
     pre_n6  1.5 1 NBN   VSS   DRV   inner
     pre_n8   6  1 NB    VSS   NBN   inner
-    nog_n4  50  5 local VSS   PA    inner
-    nog_n3  50  5 PG    local NGOFF outer
-    nog_n12 16  2 PGON  VSS   PG    inner
     nog_n20  1  1 PGHIN VSS   PG    inner
+    nog_n12 16  2 PGON  VSS   PG    inner
+    nog_n10 1.5 1 NGOFF VSS   NG    inner
     nog_n14  1  1 ARMED VSS   CLAMP inner
     nog_n17  2  1 CG    VSS   ARMED inner
     nog_n18  2  1 CG    VSS   PGHIN inner
-    nog_n10 1.5 1 NGOFF VSS   NG    inner
+    nog_n4  50  5 local VSS   PA    inner
+    nog_n3  50  5 PG    local NGOFF outer
     nog_n7  16  2 NG    VSS   NB    inner
     nog_n8   2  1 NG    VSS   PGON  inner
     out_clamp 20 2 SG   VSS   CG    inner
