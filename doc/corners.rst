@@ -75,7 +75,7 @@ Figures
 
 Each figure comes from one run of
 ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0`` for every bench and corner
-(``make crossings``), on the sources of commit f8944d7, with the core extracted. The headroom row
+(``make crossings``), on the sources of commit 670b288, with the core extracted. The headroom row
 is judged at VDDH = 3.0 V at every corner, and the other threshold rows at the corner's own
 supply.
 
@@ -118,7 +118,7 @@ supply.
    * - pd_gate_low
      - powerdown.sg_max_v
      - at most 0.5 V
-     - 0.8 mV
+     - 0.9 mV
      - 1.3 mV
      - 1.0 mV
      - 1.5 mV
@@ -127,9 +127,9 @@ supply.
      - powerdown.tpd_wake_ns
      - at most 2.0 ns
      - 1.386 ns
-     - 1.331 ns
+     - 1.330 ns
      - 1.656 ns
-     - 0.962 ns
+     - 0.961 ns
      - 1.660 ns
    * - core_edge_time
      - core.t_edge_ns
@@ -137,13 +137,13 @@ supply.
      - 0.407 ns
      - 0.365 ns
      - 0.480 ns
-     - 0.253 ns
+     - 0.254 ns
      - 0.483 ns
 
 Every row is met at every crossing corner, so no block needed mending. The rise time sets the
-core's edge time at each of them (fall times 0.272 ns, 0.304 ns, 0.354 ns, 0.194 ns and
+core's edge time at each of them (fall times 0.272 ns, 0.305 ns, 0.354 ns, 0.193 ns and
 0.353 ns in the order of the table). Against the core's own figures at the locked corners
-(0.335 ns at tt, 0.479 ns at ss_hot and 0.253 ns at ff_cold, run C of the design review),
-ss_hot_vsw goes past ss_hot by 4 ps and ss_hot_bcs by 1 ps. The wake delay at ss_hot_vsw equals
+(0.335 ns at tt, 0.480 ns at ss_hot and 0.254 ns at ff_cold, run C of the design review),
+ss_hot_vsw goes past ss_hot by 3 ps and ss_hot_bcs by less than 1 ps. The wake delay at ss_hot_vsw equals
 that of ss_hot (1.660 ns). ss_hot stays the corner that sets the edge and delay rows, and the
 crossings show no case that the five locked corners miss.

@@ -17,10 +17,10 @@ it, and its state. The runs named are these:
      - ``signoff run signoff/astgate.toml`` on commit 44e9223
      - the first cut, all schematic with estimated wire loads
    * - B
-     - ``signoff run signoff/astgate.toml`` on commit f8944d7
+     - ``signoff run signoff/astgate.toml`` on commit 670b288
      - the core extracted from its layout, the Schmitt and pdctl schematic
    * - C
-     - ``signoff run signoff/astgate_core.toml`` on commit f8944d7
+     - ``signoff run signoff/astgate_core.toml`` on commit 670b288
      - the core alone, extracted
 
 .. list-table::
@@ -53,8 +53,8 @@ it, and its state. The runs named are these:
      - Both chains run in parallel from DRV, and only the final stages wait for the opposite gate
        to be sensed off.
      - delay_rise and delay_fall at ss_hot and fs_hot, dead times printed by the switching bench.
-     - Met. Delays 1.66 ns and 1.71 ns at ss_hot, 1.48 ns and 1.52 ns at fs_hot, dead times
-       250 ps and 224 ps at ss_hot on the extracted core (run B); 1.37 ns and 1.60 ns at ss_hot on
+     - Met. Delays 1.66 ns and 1.71 ns at ss_hot, 1.48 ns and 1.53 ns at fs_hot, dead times
+       254 ps and 223 ps at ss_hot on the extracted core (run B); 1.37 ns and 1.60 ns at ss_hot on
        the schematic (run A).
    * - R3
      - Odd and even chains with the stated polarities deadlock with both output devices off.
@@ -70,7 +70,7 @@ it, and its state. The runs named are these:
        raise (see S1 for which currents).
      - pytest known answers (displacement-only pulse, overlapping pulses in both orders), and the
        planted interlock fault on shoot_rise.
-     - Met. The fault reads 40.1 % to 45.8 % against 0.133 % at most without it on the extracted
+     - Met. The fault reads 37.5 % to 43.5 % against 0.134 % at most without it on the extracted
        core (run B); 6.9 % to 15.6 % on the schematic (run A).
    * - R5
      - The arming latch sets on the gated input right after release, so a release during a PWM
@@ -100,7 +100,7 @@ it, and its state. The runs named are these:
      - minor
      - Short benches with a bounded maximum time step, and the time of each CI run recorded.
      - Wall time of the CI run.
-     - Run A took 7.1 minutes on 8 cores (55 CPU-minutes), run B 8.6 minutes (66 CPU-minutes)
+     - Run A took 7.1 minutes on 8 cores (55 CPU-minutes), run B 8.7 minutes (66 CPU-minutes)
        and run C 16 s. The CI time of each landing is in its closing note.
    * - R9
      - With PD low at time zero the latch can start metastable.
@@ -167,7 +167,7 @@ it, and its state. The runs named are these:
      - The lock holds astgate_core.limits.toml with the row core_edge_time, which
        signoff/astgate_core.toml includes.
      - ``signoff run signoff/astgate_core.toml`` in CI.
-     - Met. core_edge_time 0.479 ns at ss_hot, with drc, lvs and pex passed (run C).
+     - Met. core_edge_time 0.480 ns at ss_hot, with drc, lvs and pex passed (run C).
    * - R16
      - A VPX branch of half its width still passes the locked threshold rows, and a test of the
        model's fit against the thresholds bench cannot see it, because the fault moves both.

@@ -106,7 +106,7 @@ Narrow low pulse lost after extraction
 What the extraction moved
    Against the schematic with its estimated wire loads (run A), the extracted core (run B, with
    the n chain mended) is 0.1 ns to 0.3 ns slower on each edge at ss_hot (delays 1.66 ns and
-   1.71 ns against 1.37 ns and 1.60 ns) and its dead times grow by about 30 ps, because the
+   1.71 ns against 1.37 ns and 1.60 ns) and its dead times grow by 20 ps to 40 ps, because the
    extraction holds 553 fF of wiring against the 202 fF of estimates in the three cells. Rise
    and fall times stay within 25 ps, since the switch gate dominates them, and the energy at tt
    falls from 30.7 pJ to 30.1 pJ.

@@ -18,9 +18,10 @@ Floor plan
 Every pMOS stands in the top row with its ring of n-well ties under the VDDH rail, and every
 nMOS in the bottom row with its ring of substrate ties over the VSS rail. Each device is one
 generator cell of fingers of at most 10 um, placed 2.4 um from its neighbours. Left to right, the
-rows hold the two predriver chains side by side (p chain, then n chain), then the PG NAND with its
-sense gates, the clamp-gate AND, and the NG NOR with its sense gates, and last the clamp, which
-drives SG beside the output stage.
+rows hold the two predriver chains side by side (p chain, then n chain), the sense gates of PG and
+NG, the clamp-gate AND, and then the final stages next to the output devices that they drive: the
+pMOS row ends with the NG NOR's pull-up and the PG NAND's pull-up beside the output pMOS, and the
+nMOS row with the NAND's and the NOR's pull-downs and the clamp beside the output nMOS.
 
 The gates and drains meet in a channel between the rows. Each net has a horizontal Metal3 track
 in the upper half of the channel for the top row and one in the lower half for the bottom row.

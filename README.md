@@ -53,30 +53,30 @@ from the first cut, which was all schematic with estimated wire loads.
 | Run | Command | Sources | Netlist |
 |---|---|---|---|
 | A | `signoff run signoff/astgate.toml` | commit 44e9223 | all schematic (7.1 minutes on 8 cores) |
-| B | `signoff run signoff/astgate.toml` | commit f8944d7 | core extracted, Schmitt and pdctl schematic (8.6 minutes on 8 cores) |
-| C | `signoff run signoff/astgate_core.toml` | commit f8944d7 | core alone, extracted (16 s); SIGNOFF PASS |
+| B | `signoff run signoff/astgate.toml` | commit 670b288 | core extracted, Schmitt and pdctl schematic (8.7 minutes on 8 cores) |
+| C | `signoff run signoff/astgate_core.toml` | commit 670b288 | core alone, extracted (16 s); SIGNOFF PASS |
 
 | Figure | Limit | Extracted (run B) | Schematic (run A) |
 |---|---|---|---|
 | PWM cycles reproduced rail to rail, of 8 | at least 8 | 8, every corner | 8, every corner |
-| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.479 ns, ss_hot | 0.500 ns, ss_hot |
-| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.354 ns, ss_hot | 0.360 ns, ss_hot |
+| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.480 ns, ss_hot | 0.500 ns, ss_hot |
+| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.353 ns, ss_hot | 0.360 ns, ss_hot |
 | propagation delay, rising | at most 2.0 ns | 1.661 ns, ss_hot | 1.372 ns, ss_hot |
-| propagation delay, falling | at most 2.0 ns | 1.710 ns, ss_hot | 1.600 ns, ss_hot |
-| rise-to-fall delay difference | at most 0.5 ns | 0.050 ns, ss_hot | 0.228 ns, ss_hot |
-| the same, 20 mismatch samples at each corner | at most 0.5 ns | 0.065 ns, ss_hot sample 3 | 0.238 ns, ss_hot sample 19 |
-| shoot-through, rising edge | at most 5 % | 0.0007 %, ff_cold | 0.085 %, ff_cold |
-| shoot-through, falling edge | at most 5 % | 0.133 %, ff_cold | 0.687 %, ff_cold |
+| propagation delay, falling | at most 2.0 ns | 1.715 ns, ss_hot | 1.600 ns, ss_hot |
+| rise-to-fall delay difference | at most 0.5 ns | 0.054 ns, ss_hot | 0.228 ns, ss_hot |
+| the same, 20 mismatch samples at each corner | at most 0.5 ns | 0.066 ns, ss_hot sample 8 | 0.238 ns, ss_hot sample 19 |
+| shoot-through, rising edge | at most 5 % | 0.0006 %, ff_cold | 0.085 %, ff_cold |
+| shoot-through, falling edge | at most 5 % | 0.134 %, ff_cold | 0.687 %, ff_cold |
 | driver energy per cycle | at most 36 pJ at tt | 30.1 pJ, tt | 30.7 pJ, tt |
 | VTH range, VPX 0 to VDDH, 30 samples | at least 0.4 V | 0.756 V, fs_hot sample 23 (schematic by design) | 0.756 V, fs_hot sample 23 |
 | VDDH less the highest VTH at 3.0 V, 30 samples | at least 0.5 V | 0.875 V, sf_cold sample 1 (schematic by design) | 0.875 V, sf_cold sample 1 |
 | VTL spread over VPX, 30 samples | at most 0.1 V | 6.7 mV, ff_cold sample 17 (schematic by design) | 6.7 mV, ff_cold sample 17 |
 | SG through power-down and wake, PWM low | at most 0.5 V | 1.5 mV, ff_cold | 2.5 mV, ff_cold |
 | wake edge delay, 5 ns after release | at most 2.0 ns | 1.660 ns, ss_hot | 1.371 ns, ss_hot |
-| power-down supply current at 100 C | at most 1 uA (stretch) | 0.124 uA, ff_cold | 0.128 uA, ff_cold |
+| power-down supply current at 100 C | at most 1 uA (stretch) | 0.122 uA, ff_cold | 0.128 uA, ff_cold |
 | runt pulses at SG on wake and power-down entry (own row) | none | 0, every corner | 0, every corner |
 | switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed | 14.65 pC, missed |
-| core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.479 ns, ss_hot (run C) | |
+| core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.480 ns, ss_hot (run C) | |
 | core area | reported | 6534 um2 (runs B and C) | |
 | model's delay against the transistors | at most 15 % | not built | |
 | power-down logic bench, reset test, flow slack and routing | as locked | not built | |
@@ -85,20 +85,21 @@ signoff's table labels the rows of run B "met on the schematic", because the Sch
 the same benches stay schematic; the decks of run B hold the core as extracted (each run folder's
 cells.spice opens with "astgate_core, extracted by Magic", with no estimated wire load inside the core). The
 planted faults are caught: the interlock fault, tied in the layout and the schematic alike, reads
-shoot_rise 40.1 % to 45.8 % on the extracted core (run B), and the output nMOS drawn without its
+shoot_rise 37.5 % to 43.5 % on the extracted core (run B), and the output nMOS drawn without its
 substrate ties fails the drc item of the core on LU.b (run C).
 
-Other figures of run B at tt: delays 1.187 ns rising and 1.183 ns falling, dead times at the
-output gates 175 ps on the rising edge and 151 ps on the falling edge (ss_hot 250 ps and 224 ps),
+Other figures of run B at tt: delays 1.187 ns rising and 1.186 ns falling, dead times at the
+output gates 177 ps on the rising edge and 151 ps on the falling edge (ss_hot 254 ps and 223 ps),
 and clamp crowbar charge under 1e-4 pC at every corner. The crossing corners (slow and cold, fast
 and hot at low supply, passives against transistors, and the switch drain at 3.6 V) are recorded
 in doc/corners.rst, every row met.
 
 The switch-gate charge misses the project's own bound of 15 pC. The bound came from a hand
-estimate of 5.5 pF for the switch, and three recorded attempts (the switch alone under an ideal
-ramp, a hand calculation from the kit's model parameters, and a check of its fingering and drain
-load) show that the kit's model of the specified switch takes 14.66 pC on its own, so the figure
-belongs to the load and not to the driver. The row stays open in signoff/pending.
+estimate of 5.5 pF for the switch, and three recorded attempts in doc/gate_charge/ (the switch
+alone under an ideal ramp, a hand calculation from the kit's model parameters, and a check of its
+fingering and drain load), named in the row's out_of_reach, show that the kit's model of the
+specified switch takes 14.66 pC on its own. The figure belongs to the load and not to the driver,
+and the row stays open in signoff/pending.
 
 ![switching at tt](doc/switching_tt.png)
 
