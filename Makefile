@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/astgate_core.spice
 CONFIG := signoff/astgate.toml
 
-.PHONY: all netlist layout tt pytest check signoff rules crossings clean
+.PHONY: all netlist layout tt pytest check signoff rules crossings flow clean
 
 all: netlist
 
@@ -51,7 +51,7 @@ pytest:
 # a failed signoff run still prints the pending list before the verdict gates
 # every configuration in signoff/ runs whole; the drawn core must pass, the driver may stay open on
 # what signoff/pending lists
-check: netlist layout pytest rules
+check: netlist layout pytest rules flow
 	signoff run signoff/astgate_core.toml | tee build/signoff_core.log; \
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	echo "pending (signoff/pending):"; cat signoff/pending; \
@@ -77,6 +77,16 @@ crossings: netlist layout
 
 rules: build/layout/astgate_core.gds
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/wide_metal_space.py $<
+
+FLOW_INPUTS := rtl/astgate_seq.sv flow/run.sh flow/config.mk flow/astgate_seq.sdc flow/make_tracks.tcl \
+               flow/fastroute.tcl flow/sta.tcl
+FLOW_TIMING := build/flow/logs/ihp-sg13g2/astgate_seq/base/7_sta_fast.log
+
+# the stock OpenROAD flow of the sequencer; its last output is the timing log of the fast corner
+flow: $(FLOW_TIMING)
+
+$(FLOW_TIMING): $(FLOW_INPUTS)
+	flow/run.sh
 
 clean:
 	rm -rf build spec
