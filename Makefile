@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/astgate_core.spice
 CONFIG := signoff/astgate.toml
 
-.PHONY: all netlist layout tt pytest check signoff rules crossings flow clean
+.PHONY: all netlist layout tt pytest check signoff rules crossings flow model-sweep law-check clean
 
 all: netlist
 
@@ -87,6 +87,22 @@ flow: $(FLOW_TIMING)
 
 $(FLOW_TIMING): $(FLOW_INPUTS)
 	flow/run.sh
+
+MODEL_TT := build/model/tt/spec/model/tt
+
+# the PWM sweep of the model on its parameters from a fresh run of the model bench at tt; the plot
+# needs matplotlib
+model-sweep: netlist layout
+	rm -rf build/model/tt
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/tt
+	python3 model/sweep.py $(MODEL_TT)/model_params.json --record build/model/sweep.txt --plot doc/model_sweep.png
+
+# signoff sim exits 1 on a missed model_delay row, which says nothing of the law, so the check runs
+# on whatever parameters the bench wrote, and fails when it wrote none
+law-check: netlist layout
+	rm -rf build/law
+	-signoff sim $(CONFIG) model --corner tt --samples 0 --out build/law
+	python3 model/law_check.py build/law/spec/model/tt/model_params.json
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+"""Command bench model: fit the behavioural model to block simulations, then check it on the whole driver."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import astgate_model
+import edges
+import measure
+from run_bench import BenchError, environment, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMS = "model_params.json"
+FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
+
+VPX_STEPS = range(0, 101, 10)
+INPUT_EDGE = 0.25e-9
+SOURCE_RESISTANCE = 100.0
+COPIES = 4
+SETTLED = 15e-9
+LONGEST_DELAY = 4e-9
+DRIVER_SETTLED = 20e-9
+NOISE_LOW = 1e6
+PULSE_WIDTHS = (0.1e-9, 0.2e-9, 0.3e-9, 0.45e-9, 0.65e-9, 0.9e-9, 1.2e-9, 1.6e-9)
+PULSE_SLOT = 5e-9
+PULSE_START = 10e-9
+# pulse sources of model_pulses.sp: stage, source, node and edge (0 to 100 %)
+PULSE_SOURCES = (("schmitt", "vin", "in_src", 0.25e-9), ("pdctl", "vs", "s_src", 0.1e-9),
+                 ("core", "vdrv", "drv_src", 0.1e-9))
+RESISTOR_NOISE = (0.8, 1.25)
+
+
+def write_deck(name, folder, header, netlist):
+    source = ROOT / "benches" / f"{name}.sp"
+    try:
+        lines = source.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"can't read {source}: {error.strerror}") from None
+    deck = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        include = re.match(r"""(?i)(\.inc\w*\s+)['"]?([^'"\s]+)['"]?\s*$""", line)
+        if include and not Path(include[2]).is_absolute() and (ROOT / include[2]).exists():
+            line = f'{include[1]}"{ROOT / include[2]}"'
+        deck.append(line)
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def run(name, folder, header, netlist, outputs=()):
+    for output in outputs:
+        (Path(folder) / output).unlink(missing_ok=True)
+    log = simulate(write_deck(name, folder, header, netlist), folder)
+    for output in outputs:
+        if not (Path(folder) / output).exists():
+            raise BenchError(f"{name}: ngspice wrote no {output}")
+    return log
+
+
+def printed(log, names):
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise BenchError(f"{log.name}: {match[1]} is not a number: {match[2]}") from None
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise BenchError(f"{log.name}: no value for {', '.join(missing)}")
+    return found
+
+
+def table(path, columns):
+    """A wrdata file with a header, of any scale (time, sweep or frequency)."""
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"can't read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise BenchError(f"{path.name} holds fewer than two rows")
+    names = lines[0]
+    absent = [name for name in columns if name not in names]
+    if absent:
+        raise BenchError(f"{path.name} has no column {' '.join(absent)}")
+    try:
+        data = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds a short row or a value that is not finite")
+    return {name: data[:, names.index(name)] for name in columns}
+
+
+# device thresholds
+
+def threshold_voltage(vgs, current):
+    """Threshold by extrapolating the square root of the saturation current at its steepest point."""
+    root = np.sqrt(np.abs(current))
+    steepness = np.gradient(root, vgs)
+    peak = int(np.argmax(steepness))
+    return float(vgs[peak] - root[peak] / steepness[peak])
+
+
+# stage fits
+
+def stage_figures(path, vdd, levels=None):
+    """Input slope, delay and output slope of every copy and edge of a stage deck, after settling."""
+    wave = measure.read_waveform(path, ["time", "vddh"] + [f"{kind}{copy}" for copy in range(1, COPIES + 1)
+                                                           for kind in ("in", "out")])
+    time = wave["time"]
+    found = {direction: {"slope_in": [], "delay": [], "slope_out": []} for direction in astgate_model.EDGES}
+    for copy in range(1, COPIES + 1):
+        stimulus, response = wave[f"in{copy}"], wave[f"out{copy}"]
+        in_slopes = dict(zip(astgate_model.EDGES, edges.transitions(time, stimulus, 0.1 * vdd, 0.9 * vdd)))
+        out_slopes = dict(zip(astgate_model.EDGES, edges.transitions(time, response, 0.1 * vdd, 0.9 * vdd)))
+        out_edges = dict(zip(astgate_model.EDGES, edges.crossings(time, response, vdd / 2)))
+        for direction in astgate_model.EDGES:
+            level = vdd / 2 if levels is None else levels[direction]
+            starts = dict(zip(astgate_model.EDGES, edges.crossings(time, stimulus, level)))[direction]
+            starts = starts[starts > SETTLED]
+            ends = out_edges[direction]
+            slope_in = in_slopes[direction][in_slopes[direction][:, 0] > SETTLED, 1]
+            slope_out = out_slopes[direction][out_slopes[direction][:, 0] > SETTLED, 1]
+            if not (len(starts) and len(slope_in) and len(slope_out)):
+                raise BenchError(f"{path.name}: copy {copy} has no settled {direction} edge")
+            found[direction]["slope_in"].append(float(np.mean(slope_in)))
+            found[direction]["delay"].append(float(np.mean(edges.delays(starts, ends, LONGEST_DELAY))))
+            found[direction]["slope_out"].append(float(np.mean(slope_out)))
+    return found
+
+
+def fit_stages(found):
+    return {direction: astgate_model.fit_stage(**found[direction]) for direction in astgate_model.EDGES}
+
+
+def input_capacitance(path, vdd):
+    """Charge into the IN pin over a settled rising edge of the 0.25 ns copy, over VDDH."""
+    wave = measure.read_waveform(path, ["time", "vddh", "in2", "i_in2"])
+    rising, _ = edges.crossings(wave["time"], wave["in2"], vdd / 2)
+    start = rising[rising > SETTLED][0] - 1e-9
+    charge = measure.integrate(wave["time"], wave["i_in2"], start, start + 3e-9)
+    return abs(charge) / vdd
+
+
+# pulse trains
+
+def pulse_train(edge, vdd):
+    """PWL points of high pulses and then low pulses of every width, and the 50 % times of their starts."""
+    points, starts = [(0.0, 0.0)], {"high": [], "low": []}
+    time = PULSE_START
+    for level, base in (("high", 0.0), ("low", vdd)):
+        if level == "low":
+            points += [(time - edge / 2, 0.0), (time + edge / 2, vdd)]
+            time += PULSE_SLOT
+        for width in PULSE_WIDTHS:
+            starts[level].append(time)
+            # a pulse shorter than its edge is a triangle that peaks short of the rail
+            top = vdd - base if width > edge else base + (vdd - 2 * base) * (0.5 + width / (2 * edge))
+            shape = [(time - edge / 2, base), (time + edge / 2, top), (time + width - edge / 2, top),
+                     (time + width + edge / 2, base)]
+            points += shape if width > edge else [shape[0], (time + width / 2, top), shape[3]]
+            time += PULSE_SLOT
+    return points, starts, time
+
+
+def pulse_sources(vdd):
+    lines = []
+    for _, name, node, edge in PULSE_SOURCES:
+        points, _, stop = pulse_train(edge, vdd)
+        lines.append(f"{name} {node} 0 pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")")
+    lines.append(f".param stop={stop:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def limit(widths, fractions, states, state, level):
+    """The width at which the output passes a level, between the last width short of it and the next."""
+    index = [number for number, found in enumerate(states) if found == state]
+    if not index:
+        return None
+    first = index[0]
+    if first == 0:
+        return widths[0]
+    share = (level - fractions[first - 1]) / (fractions[first] - fractions[first - 1])
+    return widths[first - 1] + min(max(share, 0.0), 1.0) * (widths[first] - widths[first - 1])
+
+
+def pulse_limits(path, vdd):
+    """Per stage and level, the longest pulse lost and the shortest passed whole."""
+    wave = measure.read_waveform(path, ["time", "vddh", "in1", "out1", "in2", "out2", "in3", "out3"])
+    time = wave["time"]
+    widths = np.array(PULSE_WIDTHS)
+    result = {}
+    for copy, (stage, _, _, edge) in enumerate(PULSE_SOURCES, 1):
+        _, starts, _ = pulse_train(edge, vdd)
+        result[stage] = {}
+        for level in ("high", "low"):
+            response = wave[f"out{copy}"] if level == "high" else vdd - wave[f"out{copy}"]
+            part = (time >= starts[level][0] - PULSE_SLOT / 2) & (time < starts[level][-1] + PULSE_SLOT)
+            states = edges.pulse_states(time[part], response[part], starts[level], 0.1 * vdd, 0.9 * vdd)
+            fractions = edges.peaks(time[part], response[part], starts[level]) / vdd
+            order = ["lost", "cut", "whole"]
+            if [order.index(state) for state in states] != sorted(order.index(state) for state in states):
+                raise BenchError(f"{path.name}: {stage} {level} pulses are not lost, cut and whole in order "
+                                 f"of width: {' '.join(states)}")
+            if states[-1] != "whole":
+                raise BenchError(f"{path.name}: {stage} passes no {level} pulse up to "
+                                 f"{PULSE_WIDTHS[-1] * 1e9:g} ns whole")
+            # with no width lost, the stage loses nothing down to the shortest of the sweep
+            passing = [state != "lost" for state in states]
+            lost = 0.0 if passing[0] else limit(widths, fractions, ["passes" if flag else "lost" for flag in passing],
+                                                "passes", 0.1)
+            result[stage][level] = {"lost": lost, "whole": limit(widths, fractions, states, "whole", 0.9)}
+    return result
+
+
+# the open copy of the Schmitt for .noise
+
+def open_schmitt(netlist):
+    """astgate_schmitt with the gate of the OUT-driven pMOS of the VPX branch on a pin FB of its own."""
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(r"(?ims)^\.subckt\s+astgate_schmitt\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text)
+    if not match:
+        raise BenchError(f"{netlist} holds no astgate_schmitt")
+    ports = match[1].split()
+    if [port.upper() for port in ports] != ["IN", "VPX", "HOLD", "OUT", "VDDH", "VSS"]:
+        raise BenchError(f"astgate_schmitt has ports {' '.join(ports)}, not IN VPX HOLD OUT VDDH VSS")
+    body, broken = [], 0
+    for line in match[2].splitlines():
+        fields = line.split()
+        if (len(fields) > 5 and fields[0][0] in "xX" and fields[5].lower() == "sg13_hv_pmos"
+                and fields[2].upper() == "OUT"):
+            fields[2], broken = "FB", broken + 1
+            line = " ".join(fields)
+        body.append(line)
+    if broken != 1:
+        raise BenchError(f"astgate_schmitt has {broken} pMOS gated by OUT, where the VPX branch has one")
+    return "\n".join([".subckt astgate_schmitt_open IN VPX HOLD OUT FB VDDH VSS", *body,
+                      ".ends astgate_schmitt_open", ""])
+
+
+def noise_figures(folder, log, vdd, temperature, band_high):
+    values = printed(log, ["resistor_parallel_ohm", "trip_rise", "trip_fall", "out_at_trip_rise", "out_at_trip_fall"])
+    resistor = table(folder / "model_noise_resistor.dat", ["frequency", "resistor_noise"])
+    ratio = float(np.median(resistor["resistor_noise"] /
+                            astgate_model.thermal_noise(values["resistor_parallel_ohm"], temperature)))
+    if not RESISTOR_NOISE[0] <= ratio <= RESISTOR_NOISE[1]:
+        raise BenchError(f"the rppd pair reads {ratio:.3g} of its thermal noise, so the poly resistors "
+                         "are not making noise")
+    result = {"band_hz": [NOISE_LOW, band_high], "resistor_noise_ratio": ratio}
+    for direction in astgate_model.EDGES:
+        bias = values[f"out_at_trip_{direction}"]
+        if not 0.1 * vdd < bias < 0.9 * vdd:
+            raise BenchError(f"S sits at {bias:.3f} V at the {direction} trip point, off its transition")
+        spectrum = table(folder / f"model_noise_{direction}.dat", ["frequency", "input_noise"])
+        result[f"noise_{direction}_v"] = astgate_model.integrated_noise(
+            spectrum["frequency"], spectrum["input_noise"], NOISE_LOW, band_high)
+        result[f"trip_{direction}_v"] = values[f"trip_{direction}"]
+    return result
+
+
+# whole driver
+
+def driver_delays(path, vdd):
+    wave = measure.read_waveform(path, ["time", "vddh", "in", "sg"])
+    time = wave["time"]
+    stimulus = dict(zip(astgate_model.EDGES, edges.crossings(time, wave["in"], vdd / 2)))
+    response = dict(zip(astgate_model.EDGES, edges.crossings(time, wave["sg"], vdd / 2)))
+    result = {}
+    for direction in astgate_model.EDGES:
+        starts = stimulus[direction][stimulus[direction] > DRIVER_SETTLED]
+        if len(starts) < 2:
+            raise BenchError(f"{path.name}: fewer than two settled {direction} edges at IN")
+        result[direction] = float(np.mean(edges.delays(starts, response[direction], LONGEST_DELAY)))
+    return result
+
+
+def commit():
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                              capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    return done.stdout.strip() or "unknown"
+
+
+def bench():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    corner = environment("SIGNOFF_CORNER")
+    try:
+        vdd, temperature = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
+        vsw = float(environment("SIGNOFF_VSW"))
+    except ValueError as error:
+        raise BenchError(f"a corner parameter is not a number: {error}") from None
+    (folder / PARAMS).unlink(missing_ok=True)
+
+    # device thresholds, then the law
+    run("model_devices", folder, header, netlist, ["model_nmos.dat", "model_pmos.dat"])
+    nmos = table(folder / "model_nmos.dat", ["vgs", "id"])
+    pmos = table(folder / "model_pmos.dat", ["vgs", "id"])
+    vtn, vtp = threshold_voltage(nmos["vgs"], nmos["id"]), threshold_voltage(pmos["vgs"], pmos["id"])
+
+    log = run("model_thresholds", folder, header, netlist)
+    names = [f"{kind}_vpx{step}" for step in VPX_STEPS for kind in ("vth", "vtl")]
+    found = printed(log, names)
+    vpx = np.array([step / 100 * vdd for step in VPX_STEPS])
+    law = astgate_model.fit_law(vdd, vtn, vtp, vpx, [found[f"vth_vpx{step}"] for step in VPX_STEPS],
+                                [found[f"vtl_vpx{step}"] for step in VPX_STEPS])
+    law["points"] = [[float(vpx[index]), found[f"vth_vpx{step}"], found[f"vtl_vpx{step}"]]
+                     for index, step in enumerate(VPX_STEPS)]
+
+    # stage delays, each block driven alone over a few edges and loaded by its next stage
+    thresholds = {"rise": astgate_model.vth(0.0, law),
+                  "fall": astgate_model.vtl(vdd, vtn, vtp, law["beta_ratio"])}
+    run("model_schmitt", folder, header, netlist, ["model_schmitt.dat"])
+    stages = {"schmitt": fit_stages(stage_figures(folder / "model_schmitt.dat", vdd, thresholds))}
+    capacitance = input_capacitance(folder / "model_schmitt.dat", vdd)
+    for name in ("pdctl", "core"):
+        run(f"model_{name}", folder, header, netlist, [f"model_{name}.dat"])
+        stages[name] = fit_stages(stage_figures(folder / f"model_{name}.dat", vdd))
+    (folder / "model_pulse_sources.spice").write_text(pulse_sources(vdd))
+    run("model_pulses", folder, header, netlist, ["model_pulses.dat"])
+    for name, limits in pulse_limits(folder / "model_pulses.dat", vdd).items():
+        stages[name]["pulse"] = limits
+
+    params = {"corner": corner, "vdd": vdd, "temp": temperature, "vsw": vsw, "vpx": 0.0,
+              "seed": os.environ.get("SIGNOFF_SEED") or None, "commit": commit(), "law": law,
+              "input": {"edge": INPUT_EDGE, "resistance": SOURCE_RESISTANCE, "capacitance": capacitance},
+              "stages": stages}
+    model = astgate_model.Model(params)
+    found_edges = model.edges()
+
+    # the band ends where the Schmitt's own delay averages faster noise out
+    schmitt_delay = np.mean([found_edges[direction]["parts"]["schmitt"] for direction in astgate_model.EDGES])
+    band_high = 1 / (2 * math.pi * schmitt_delay)
+    (folder / "model_schmitt_open.spice").write_text(open_schmitt(netlist))
+    log = run("model_noise", folder, header, netlist,
+              ["model_noise_resistor.dat", "model_noise_rise.dat", "model_noise_fall.dat"])
+    params["noise"] = noise_figures(folder, log, vdd, temperature, band_high)
+    model = astgate_model.Model(params)
+
+    # the whole driver, which no fit above has seen
+    run("model_driver", folder, header, netlist, ["model_driver.dat"])
+    measured = driver_delays(folder / "model_driver.dat", vdd)
+    predicted = model.tpd()
+    worst_edge, error = edges.worst_error(predicted, measured)
+
+    params["results"] = {"tpd_model": predicted, "tpd_sim": measured, "worst_edge": worst_edge,
+                         "tpd_error_pct": error, "jitter_estimate": model.jitter_estimate(),
+                         "shortest_pulse": {level: model.shortest_pulse(level) for level in ("high", "low")}}
+    (folder / PARAMS).write_text(json.dumps(params, indent=1) + "\n")
+    for name, value in figures(model, measured).items():
+        print(f"{name} = {value:.6g}")
+
+
+def figures(model, measured):
+    predicted = model.tpd()
+    _, error = edges.worst_error(predicted, measured)
+    law = astgate_model.law_figures(model.law)
+    found = {
+        "tpd_error_pct": error,
+        "model_tpd_rise_ns": predicted["rise"] * 1e9, "model_tpd_fall_ns": predicted["fall"] * 1e9,
+        "sim_tpd_rise_ns": measured["rise"] * 1e9, "sim_tpd_fall_ns": measured["fall"] * 1e9,
+        "model_dcd_ps": model.duty_cycle_distortion() * 1e12,
+        "model_min_pulse_high_ns": model.shortest_pulse("high") * 1e9,
+        "model_min_pulse_low_ns": model.shortest_pulse("low") * 1e9,
+        "law_vth0_v": law["vth0_v"], "law_range_v": law["range_v"], "law_vtl_v": law["vtl_v"],
+        "law_residual_mv": model.law["residual_mv"],
+        "jitter_estimate_ps": max(model.jitter_estimate().values()) * 1e12,
+    }
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"not finite: {', '.join(bad)}")
+    return found
+
+
+def main():
+    try:
+        bench()
+    except (BenchError, astgate_model.ModelError, edges.EdgeError, measure.MeasureError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
