@@ -22,6 +22,10 @@ it, and its state. The runs named are these:
    * - C
      - ``signoff run signoff/astgate_core.toml`` on commit 670b288
      - the core alone, extracted
+   * - D
+     - ``signoff run signoff/astgate.toml`` and ``signoff run signoff/astgate_core.toml`` on commit
+       6f43414, with the model, the logic, the flow and all four planted faults
+     - as run B, and the core alone as run C
 
 .. list-table::
    :header-rows: 1
@@ -77,10 +81,12 @@ it, and its state. The runs named are these:
        high gives a runt pulse.
      - serious
      - Power-down holds S high through HOLD, and the latch sets only on a real low of S.
-     - Wake bench and its own row wake_runts; the logic bench once the RTL exists.
-     - Wake met, no runt at any corner (runs A and B). The first run on the extracted core missed
+     - Wake bench and its own row wake_runts, and the logic bench with the pdctl view behind the
+       sequencer and S delayed by 0.2 ns to 1.5 ns on every edge.
+     - Met. No runt at any corner (runs A, B and D). The first run on the extracted core missed
        at ss_hot, where a 1 ns low pulse left SG at 0.41 V, and was mended in the n chain (see the
-       design failures). The logic bench is not built yet.
+       design failures). The logic bench makes 96293 checks with no failure (run D), and the
+       planted fault that lets the latch set while S is high reads 1887 failures.
    * - R6
      - With the first threshold targets, VTH(0) at sf_cold leaves under 0.5 V of headroom and the
        range at fs_hot falls to 0.38 V.
@@ -101,7 +107,9 @@ it, and its state. The runs named are these:
      - Short benches with a bounded maximum time step, and the time of each CI run recorded.
      - Wall time of the CI run.
      - Run A took 7.1 minutes on 8 cores (55 CPU-minutes), run B 8.7 minutes (66 CPU-minutes)
-       and run C 16 s. The CI time of each landing is in its closing note.
+       and run C 16 s. Run D, with the model bench at five corners (95 s to 118 s each) and the
+       faults, took 13.0 minutes. The VPX-branch fault has its own command test at tt instead of
+       a replay of the mismatch samples. The CI time of each landing is in its closing note.
    * - R9
      - With PD low at time zero the latch can start metastable.
      - minor
@@ -159,8 +167,12 @@ it, and its state. The runs named are these:
      - serious
      - The flow takes the phase-shed sequencer with its 200 MHz clock, and a replay bench holds the
        pdctl view to the transistor cell.
-     - flow_setup, flow_hold and the replay bench.
-     - Not built yet. The logic, its flow and the replay bench come with the model.
+     - flow_setup, flow_hold, flow_route and the replay bench (row replay_mismatches).
+     - Met. Setup slack 0.274 ns at the slow corner and hold slack 0.124 ns at the fast corner
+       with a 5 % derate, no routing violation (run D). The rows can fail: with pwm_in's low time
+       cut from 1 ns to 0.4 ns in the constraints, setup slack read -0.326 ns on a scratch copy.
+       The replay of 320 vectors finds no mismatch between the pdctl view and the transistor cell
+       at tt (run D).
    * - R15
      - The drawn core's configuration of kind analog had no locked limits to include.
      - serious
@@ -175,7 +187,9 @@ it, and its state. The runs named are these:
      - An own test holds the model's fitted range and VTH at VPX = 0 to the datasheet's typical
        values.
      - The fault's entry with command and says.
-     - Confirmed, fix not built yet. A scratch copy with M3 and M4 of the Schmitt at 7.5 um gave
-       a range of 0.547 V and VTH(0) of 1.736 V at tt against 0.938 V and 2.128 V clean, above
-       the 0.4 V limit. The test comes with the model.
+     - Met. ``make law-check`` holds the law fitted at tt to its typical values, VTH(0) 2.19 V
+       and range 1.01 V, within 0.1 V. The planted fault (M3 and M4 at 7.5 um) gives a fitted
+       VTH(0) of 1.77 V and range of 0.60 V and is caught (run D). On the thresholds bench the
+       same fault still reads a range of 0.547 V at tt, above the 0.4 V limit, and a comparison of
+       the fit with that bench would not see it, since the fault moves both alike.
 

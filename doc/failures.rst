@@ -111,3 +111,19 @@ What the extraction moved
    and fall times stay within 25 ps, since the switch gate dominates them, and the energy at tt
    falls from 30.7 pJ to 30.1 pJ.
 
+
+Shortest pulse of the model too short
+   The first rule for the model's shortest pulse chained the stages' output slopes and gave
+   0.28 ns at tt, while a whole driver at tt lost a 0.35 ns pulse at the pin and brought a 0.4 ns
+   pulse to only 1.16 V at SG. Each block now has its own sweep of pulse widths (high and low),
+   which gives the shortest pulse that it passes whole, and the model adds the widening of the
+   stages before it. It now gives 0.63 ns at tt.
+
+Power grid of the sequencer's flow
+   On a core 45 um wide the stock power grid stopped with PDN-0185, because its TopMetal1 stripes
+   need a core at least 54 um wide. The die is now 100 um by 100 um with a core of 65 um.
+
+Clock tree on pwm_in
+   With a tree built for pwm_in as well as clk, the flow put buffers on the pulse path and the
+   setup slack of the latch and AND fell to 0.07 ns at the slow corner. The tree is built for clk
+   alone, and the slack is 0.274 ns.

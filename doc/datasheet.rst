@@ -1,0 +1,410 @@
+astgate_driver
+==============
+
+astgate_driver is a gate-driver macro for the power switch of an on-chip buck regulator on IHP
+SG13G2. It drives the gate of a 2 mm by 0.45 um sg13_hv nMOS switch rail to rail from a 3.3 V PWM at
+100 MHz, with edges well under 1 ns and a propagation delay under 2 ns. Its input is a CMOS Schmitt
+trigger whose upper threshold VTH is set by a control voltage VPX, after "CBiCMOS Driver for
+Switching Power MOSFET Transistors" (Section 4, Figure 3). A power-down pin gates the input and
+clamps the switch gate low. Every device is sg13_hv MOS on one 3.3 V supply. The core (predriver,
+non-overlap generator and output stage) is drawn and extracted; the Schmitt trigger and the
+power-down control are characterised as schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - IN
+     - input
+     - 0 to VDDH
+     - PWM; high turns the switch on. VTL and VTH below.
+   * - VPX
+     - input
+     - 0 to VDDH
+     - threshold control, a gate input with no DC current; fed through a resistor
+   * - PD
+     - input
+     - 0 to VDDH, logic threshold near VDDH/2
+     - power-down, active high; clamps SG low and gates IN
+   * - SG
+     - output
+     - 0 to VDDO
+     - switch gate
+   * - VDDH
+     - supply
+     - 3.0 V to 3.6 V
+     - Schmitt trigger, power-down control, interlock and predriver
+   * - VDDO
+     - supply
+     - same rail as VDDH
+     - output pMOS source and its n-well
+   * - VSSO
+     - ground
+     - 0 V
+     - output nMOS source only; joined to VSS outside the macro
+   * - VSS
+     - ground
+     - 0 V
+     - substrate, body ties, clamp source and every other source
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+           VPX (through the user's resistor)
+            |
+    IN ---> schmitt --S--> pdctl --DRV--> predrv p chain --PA--> nog: NAND --PG--> out: pMOS ---+
+              ^             |  |       +-> predrv n chain --NB--> nog: NOR  --NG--> out: nMOS ---+-- SG
+              +----HOLD-----+  |                                 ^  PG, NG sensed               |
+    PD ----------------------->+-- CLAMP --------------------> nog: AND ---CG--> out: clamp ----+
+                                           |<------------------ astgate_core ------------------>|
+
+The input stage is a NOR of IN and HOLD with a series pMOS pair beside its IN pMOS. The pair's upper
+device is gated by VPX and its lower device by the trigger's output, so the pair adds pull-up on a
+rising input only and raises VTH as VPX falls. VTL is the plain stage threshold. The arming latch in
+pdctl is reset by PD and set only by a low of S, so a release during a PWM high withholds that pulse.
+Both predriver chains run in parallel from DRV, and the final NAND (PG) and NOR (NG) each wait for the
+opposite output gate to be sensed off before turning their device on. The clamp's gate is CLAMP and
+PG sensed high, so the clamp never fights the output pMOS.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDH, VDDO
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 100
+     - C
+   * - PWM frequency at IN
+     -
+     - 100
+     - 100
+     - MHz
+   * - PWM duty at IN
+     - 10
+     -
+     - 90
+     - %
+   * - VPX
+     - 0
+     -
+     - VDDH
+     - V
+   * - load: sg13_hv nMOS switch, 200 fingers, drain through 330 ohm to 3.3 V
+     -
+     - 2000 by 0.45
+     -
+     - um
+
+Every figure below was taken with these sources and loads: PWM and PD from ideal pulses of 0 to
+VDDH with 0.25 ns edges through 100 ohm rppd resistors, VPX through a 10 kohm rppd resistor, and the
+switch above as the load. The five corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 100 C, passives
+wcs), ff_cold (3.6 V, 0 C, passives bcs), sf_cold (3.0 V, 0 C) and fs_hot (3.0 V, 100 C).
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the five corners and, where the conditions say so, over the
+fixed-seed mismatch samples at each corner, with the corner of each named. Typical is the tt value
+(for rows judged only with mismatch, the median of the tt samples). Every value comes from run D,
+``signoff run signoff/astgate.toml`` on commit 6f43414 (13.0 minutes on 8 cores), except the core
+edge time, from ``signoff run signoff/astgate_core.toml`` on the same commit (SIGNOFF PASS, 14 s).
+Rows marked extracted core simulate the predriver, non-overlap generator and output stage as
+extracted from the layout with their wiring capacitance, and the Schmitt trigger and power-down
+control as schematics. The threshold rows simulate the Schmitt trigger and the power-down control
+alone, which are schematic.
+
+.. include:: datasheet_table.rst
+
+The switch-gate charge is a figure of the load, not of the driver. It misses the 15 pC lower bound
+of the project's own row, which came from a hand estimate, because the kit's model of the specified
+switch takes 14.66 pC even from an ideal ramp (doc/gate_charge/ holds the three records). Other
+figures of run B at tt on the same circuit: dead times at the output gates of 177 ps on the rising
+edge and 151 ps on the falling edge (254 ps and 223 ps at ss_hot), and clamp crowbar charge under
+1e-4 pC at every corner.
+
+Input thresholds
+----------------
+
+VTL is the plain threshold of the input stage and does not depend on VPX. VTH rises as VPX falls,
+because the VPX pair adds pull-up while the input is low. Above VPX = VDDH - :math:`|V_{tp}|` the pair is off
+and the input has the single threshold VTL. The law below is fitted by least squares to the Schmitt
+trigger alone (loaded by the power-down control) at 11 VPX points, in the form of equations (1) and
+(2) of "CBiCMOS Driver for Switching Power MOSFET Transistors", Section 4. Vtn and :math:`|V_{tp}|` come from a
+device simulation at the same corner, the strength ratio of equation (1) from VTL, and an offset and
+a gain that lump the width and threshold terms of equation (2) from the VTH points.
+
+.. math::
+
+   V_{TL} = V_{tn} + \frac{V_{DD} - |V_{tp}| - V_{tn}}{1 + \sqrt{r}}, \qquad
+   V_{TH} = a + b \, \frac{V_{DD} + |V_{tp}| - V_{PX}}{2 V_{DD} + 2 |V_{tp}| - V_{PX}}
+
+.. list-table:: Fitted law at tt (run E)
+   :header-rows: 1
+
+   * - Vtn
+     - abs(Vtp)
+     - r
+     - a
+     - b
+     - VTH residual, rms
+     - VTL residual, rms
+   * - 0.602 V
+     - 0.591 V
+     - 7.02
+     - -0.050 V
+     - 4.48 V
+     - 32.3 mV
+     - 1.6 mV
+
+.. list-table:: Thresholds at tt against VPX (run E, transistors)
+   :header-rows: 1
+
+   * - VPX (V)
+     - 0
+     - 0.66
+     - 1.32
+     - 1.98
+     - 2.64
+     - 3.3
+   * - VTH (V)
+     - 2.128
+     - 2.017
+     - 1.766
+     - 1.384
+     - 1.191
+     - 1.190
+   * - VTL (V)
+     - 1.180
+     - 1.180
+     - 1.180
+     - 1.180
+     - 1.178
+     - 1.176
+
+The form of equation (2) follows the simulated curve within 32 mV rms but cannot follow its
+S shape. It puts VTH at VPX = 0 at 2.19 V against 2.13 V simulated, and the range at 1.01 V
+against 0.94 V. The fitted values are the typical values that ``make law-check`` holds (within
+0.1 V). Over the corners the fitted VTH(0) runs from 1.90 V (fs_hot) to 2.45 V (ff_cold, 3.6 V).
+
+.. figure:: thresholds_tt.png
+
+   VTH and VTL against VPX at tt, transistors and fitted law. Run E: ``make model-sweep`` on commit
+   6f43414, which runs the model bench at tt; drawn by doc/plot_thresholds.py.
+
+Switching
+---------
+
+.. figure:: switching_tt.png
+
+   One PWM cycle at tt with the core extracted. Run B: ``signoff run signoff/astgate.toml`` on
+   commit 670b288, whose circuit is that of run D; drawn by doc/plot_switching.py.
+
+Delay and duty-cycle distortion
+-------------------------------
+
+The behavioural model in model/ builds each edge's delay from the input pin's time to its threshold
+(100 ohm source, 15 fF pin capacitance at tt, 0.25 ns edge), the Schmitt trigger, the power-down
+control and the core into the switch. Each stage has an intrinsic delay and a slope term fitted to a
+simulation of that block alone, and passes its output slope to the next. The model bench then
+simulates the whole driver at the same corner and compares.
+
+.. list-table:: Model against the whole driver (run D)
+   :header-rows: 1
+
+   * - Corner
+     - Model rise / fall (ns)
+     - Transistors rise / fall (ns)
+     - Error, worse edge
+     - Distortion (ps)
+     - Shortest pulse high / low (ns)
+   * - tt
+     - 1.180 / 1.186
+     - 1.187 / 1.186
+     - 0.66 %
+     - 6.7
+     - 0.63 / 0.72
+   * - ss_hot
+     - 1.648 / 1.713
+     - 1.661 / 1.715
+     - 0.78 %
+     - 65.5
+     - 0.83 / 1.03
+   * - ff_cold
+     - 0.955 / 0.921
+     - 0.960 / 0.921
+     - 0.46 %
+     - -34.1
+     - 0.53 / 0.50
+   * - sf_cold
+     - 1.233 / 1.203
+     - 1.239 / 1.206
+     - 0.50 %
+     - -29.6
+     - 0.67 / 0.69
+   * - fs_hot
+     - 1.465 / 1.526
+     - 1.478 / 1.526
+     - 0.83 %
+     - 60.3
+     - 0.74 / 0.93
+
+Distortion is the fall delay less the rise delay, by which a high pulse widens at SG. The shortest
+pulse is the shortest input pulse (at the pin's 50 % points) that still takes SG from below 10 % to
+above 90 % and back, from a pulse-width sweep of each block. At 90 % duty and 100 MHz the input's low
+pulse lasts 1 ns. The model puts the shortest low pulse at ss_hot at 1.03 ns, just above that, but
+the transistors do better: in the wake bench of run D, the 1 ns low pulses take SG down to 0.089 V
+at ss_hot and 0.058 V at fs_hot, below the 10 % level of 0.30 V. The model is conservative there,
+because it asks every stage to pass the pulse whole.
+
+The model's PWM sweep runs 17 duties from 10 % to 90 % at 100 MHz, 1000 cycles each, with the edge
+jitter estimate below drawn on every edge from fixed seeds. At tt (run E) the output duty is the
+input duty plus 0.067 points at every duty, with a spread under 2 ppm, and no pulse is lost or cut.
+
+.. figure:: model_sweep.png
+
+   Duty at SG and distortion against duty at IN, model at tt. Run E: ``make model-sweep`` on
+   commit 6f43414; drawn by model/sweep.py.
+
+Power-down and wake
+-------------------
+
+PD high resets the arming latch, which drops DRV, raises CLAMP and then HOLD, so the input stage
+holds S high and the clamp holds SG low. At a release with PWM low, the latch sets after the Schmitt
+delay and the clamp lets go within a few gate delays, and a PWM rising edge 5 ns after the release
+reaches SG within the wake delay of the table. At a release with PWM high, the latch waits for the
+next low of S, so the first pulse at SG is whole. PD asserted during a PWM high cuts that pulse at
+SG: DRV falls as the latch resets, and the clamp takes over once PG is sensed high. Every bench starts with PD high,
+and so should the system, because the latch has no defined state at power-up with PD low.
+
+Supply current in power-down is 0.068 uA to 0.122 uA at 100 C over the corners (run D, VDDH and
+VDDO together, taken from a transient at least 1 us into power-down).
+
+.. figure:: wake_tt.png
+
+   PD released during a PWM high (30 ns), asserted during a high (62 ns), released inside a 10 %
+   pulse (100.5 ns) and inside a 90 % pulse (164 ns) at tt, extracted core. Run F: ``signoff sim
+   signoff/astgate.toml wake --corner tt`` on commit 6f43414; drawn by doc/plot_wake.py.
+
+Jitter estimate
+---------------
+
+ngspice has no noise in transient, so the edge jitter is an estimate from .noise and has not been
+measured. The input-referred noise of the Schmitt trigger is taken at each threshold, on a copy
+with its feedback opened so that the operating point is stable at the trip, with the 100 ohm source
+resistor and the 10 kohm VPX resistor included (their noise was checked against 4kTR). Integrated
+from 1 MHz to 709 MHz (the Schmitt trigger's own bandwidth), it is 204 uV rms at VTH and 132 uV rms
+at VTL at tt. Over the pin's slope at the threshold this gives an estimate of 15.5 fs rms on the
+rising edge and 10.0 fs rms on the falling edge (run E), and 15 fs to 17 fs on the rising edge at
+every corner (run D). Jitter of the PWM source and of the supplies is not included and will dominate
+in a system.
+
+Layout
+------
+
+.. figure:: astgate_core_layout.png
+
+   astgate_core as built by ``make layout``, drawn by doc/plot_layout.py. doc/layout.rst describes
+   it.
+
+The core measures 6534 um2 (run D). The output nMOS stands apart from every other substrate tie
+inside its own ring, and the VDDO and VSSO rails are 4 um of Metal2 over 4 um of Metal3. The
+Schmitt trigger and the power-down control are not drawn.
+
+Choosing the VPX resistor
+-------------------------
+
+VPX drives only the gate of the VPX device, so it draws no DC current and any source between 0 and
+VDDH sets VTH. The resistor filters the charge that the VPX device's gate capacitance couples in
+when the trigger switches. Every figure here was taken with 10 kohm of rppd between an ideal source
+and the pin. Other values have not been characterised. For a fixed VTH, a divider from VDDH whose
+Thevenin resistance is near 10 kohm gives the characterised condition. VPX = VDDH gives the single
+threshold VTL, and VPX = 0 the highest VTH.
+
+Sequencing power-down with astgate_seq
+--------------------------------------
+
+PD must be asserted only while the PWM is low and released at least 5 ns before the next PWM
+rising edge, because the wake delay is specified for that case. A release during a PWM high is
+safe, since the arming latch withholds that pulse, but the pulse is then lost. rtl/astgate_seq.sv is
+a phase-shed sequencer in the kit's 1.2 V standard cells that does this for the regulator's
+controller. Level shifters from 1.2 V to VDDH for its pwm and pd outputs are the integrator's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 200 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; asserts pd and holds pwm low
+   * - shed
+     - input
+     - one-clock request to shed the phase
+   * - wake
+     - input
+     - one-clock request to wake the phase; a shed in the same clock wins
+   * - pwm_in
+     - input
+     - PWM from the modulator, rising on a rising edge of clk every second clock, at least 1 ns low
+       before each rise
+   * - pwm
+     - output
+     - gated PWM to IN
+   * - pd
+     - output
+     - power-down to PD
+
+A latch that is transparent while pwm_in is low gates the pulses, so the gate moves only between
+pulses and a pulse passes whole or not at all. pd rises 3 clocks after the clock edge that samples a
+shed request, by which time the last passed pulse has ended. pd falls on the clock edge that samples
+a wake request, and the first pulse passes no sooner than 2 clocks (10 ns) after that edge. The logic bench (tb/logic_tb.sv) checks these
+against a reference written from the ports, with the transistor cell's logic view (rtl/astgate_pdctl.sv)
+behind the sequencer.
+
+The flow of astgate_seq (``make flow``, the stock OpenROAD flow on ihp-sg13g2 at its slow
+1.08 V 125 C and fast 1.32 V -40 C corners with a 5 % derate) gives 49 cells on a 100 um by 100 um
+die, worst setup slack 0.274 ns (slow) and hold slack 0.124 ns (fast), and no routing violation
+(run D). pwm_in is timed as a clock of 10 ns that rises with clk and falls at 90 % duty, the
+tightest case for the latch.
+
+Not characterised
+-----------------
+
+- VDDH and VDDO at different voltages, and supply ramps at power-up.
+- VPX resistors other than 10 kohm, and VPX moving while the driver switches.
+- PWM frequencies other than 100 MHz, source impedances other than 100 ohm, and edges other than
+  0.25 ns.
+- Loads other than the specified switch on its 330 ohm drain load at 3.3 V (the crossing corners
+  in doc/corners.rst add vsw = 3.6 V at ss_hot).
+- The Schmitt trigger and the power-down control as drawn; they are schematic with estimated wire
+  loads.
+- Mismatch of the delays other than the rise-to-fall difference, and mismatch of the model.
+- Measured jitter, supply noise and substrate coupling from the switch.
+- Electromigration and self-heating of the output rails beyond the current-density rule of
+  doc/layout.rst.
+- The level shifters between astgate_seq and the macro.

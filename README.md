@@ -12,6 +12,12 @@ and passes the kit's DRC and LVS, and its extracted netlist, with its wiring cap
 every bench that holds the core simulates. The Schmitt input and the power-down control stay
 schematic, with their estimated wire loads.
 
+A behavioural model (model/) fitted to block simulations predicts the delays within 1 % of the
+transistors at every corner, and gives the threshold law, duty-cycle distortion and a jitter
+estimate. The power-down pin comes with a logic view of the power-down control and a phase-shed
+sequencer for the regulator's controller, in SystemVerilog (rtl/). The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
+
 ## Block diagram
 
 ```
@@ -55,6 +61,8 @@ from the first cut, which was all schematic with estimated wire loads.
 | A | `signoff run signoff/astgate.toml` | commit 44e9223 | all schematic (7.1 minutes on 8 cores) |
 | B | `signoff run signoff/astgate.toml` | commit 670b288 | core extracted, Schmitt and pdctl schematic (8.7 minutes on 8 cores) |
 | C | `signoff run signoff/astgate_core.toml` | commit 670b288 | core alone, extracted (16 s); SIGNOFF PASS |
+| D | `signoff run signoff/astgate.toml`, then the same for astgate_core | commit 6f43414 | as B, with the model, logic, flow and every planted fault (13.0 minutes on 8 cores); SIGNOFF OPEN, and SIGNOFF PASS for the core (14 s) |
+| E | `make model-sweep` | commit 6f43414 | the model bench at tt and the PWM sweep of the model |
 
 | Figure | Limit | Extracted (run B) | Schematic (run A) |
 |---|---|---|---|
@@ -78,15 +86,23 @@ from the first cut, which was all schematic with estimated wire loads.
 | switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed | 14.65 pC, missed |
 | core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.480 ns, ss_hot (run C) | |
 | core area | reported | 6534 um2 (runs B and C) | |
-| model's delay against the transistors | at most 15 % | not built | |
-| power-down logic bench, reset test, flow slack and routing | as locked | not built | |
+| model's delay against the transistors, worse edge | at most 15 % | 0.83 %, fs_hot (run D) | |
+| logic bench: failed checks of 96293 | none | 0 (run D) | |
+| reset test: unknown outputs | none | 0 (run D) | |
+| sequencer's flow: setup slack, slow corner, 5 % derate | at least 0 | 0.274 ns (run D) | |
+| sequencer's flow: hold slack, fast corner, 5 % derate | at least 0 | 0.124 ns (run D) | |
+| sequencer's flow: routing violations | none | 0 (run D) | |
+| replay of the pdctl view against the transistor cell (own row, tt) | no mismatch | 0 of 320 vectors (run D) | |
 
 signoff's table labels the rows of run B "met on the schematic", because the Schmitt and pdctl in
 the same benches stay schematic; the decks of run B hold the core as extracted (each run folder's
 cells.spice opens with "astgate_core, extracted by Magic", with no estimated wire load inside the core). The
-planted faults are caught: the interlock fault, tied in the layout and the schematic alike, reads
-shoot_rise 37.5 % to 43.5 % on the extracted core (run B), and the output nMOS drawn without its
-substrate ties fails the drc item of the core on LU.b (run C).
+planted faults are caught (runs B, C and D): the interlock fault, tied in the layout and the
+schematic alike, reads shoot_rise 37.5 % to 43.5 % on the extracted core; the output nMOS drawn
+without its substrate ties fails the drc item of the core on LU.b; the VPX branch at half width
+moves the fitted law at tt to VTH(0) 1.77 V and a range of 0.60 V, which `make law-check` rejects;
+and the arming latch set while S is high reads 1887 failures in the logic bench. Run D repeats
+every figure of run B to the digits shown.
 
 Other figures of run B at tt: delays 1.187 ns rising and 1.186 ns falling, dead times at the
 output gates 177 ps on the rising edge and 151 ps on the falling edge (ss_hot 254 ps and 223 ps),
@@ -121,7 +137,10 @@ The project needs these tools on the machine:
 | Magic 8.3 | draws the core from layout/astgate_core.tcl |
 | KLayout Python module ($PYTHON_EXE) | the wide-metal spacing check and the layout plot |
 | IHP SG13G2 under PDK_ROOT | models (ngspice, with OSDI), xschem symbols, Magic tech and device generators |
-| Python 3 with numpy, pytest | measurement module, probe finder and their tests |
+| Icarus Verilog 13 | the logic bench, the reset test and the replay's logic side |
+| Yosys with read_slang, OpenROAD, OpenROAD flow scripts ($FLOW_HOME) | the sequencer's flow on the kit's ihp-sg13g2 platform |
+| Python 3 with numpy, pytest | measurement module, probe finder, model and their tests |
+| matplotlib | the plots of doc/ and `make model-sweep` (not needed by the tests) |
 
 ## Use
 
@@ -146,6 +165,9 @@ which CI prints. Other targets:
 | `make rules` | the project's own wide-metal spacing check on the built GDS |
 | `make crossings` | the crossing corners of benches/crossings.toml, bench by bench, outside CI |
 | `make signoff` | both `signoff run`s, without the tests |
+| `make flow` | the sequencer through the stock OpenROAD flow at its slow and fast corners (53 s on 2 cores); `make check` runs it |
+| `make model-sweep` | the model bench at tt, then the model's PWM sweep from 10 % to 90 % duty, 1000 cycles each (about 2 minutes); writes build/model/sweep.txt and doc/model_sweep.png |
+| `make law-check` | the model bench at tt, and the fitted threshold law held to its typical values |
 
 ## Files
 
@@ -154,11 +176,14 @@ which CI prints. Other targets:
 | cells/ | the five leaf cells as xschem schematics and symbols, drawn by hand |
 | netlist/ | astgate_core and astgate_driver, hand-written SPICE |
 | layout/ | astgate_core.tcl (the core in Magic) and wide_metal_space.py (the wide-metal spacing check) |
-| benches/ | ngspice decks (switching, thresholds, powerdown, wake, core, load_charge and the driver fixture), and crossings.toml |
-| model/ | measure.py (figures from the saved waveforms), probes.py (output devices by their nets) and run_bench.py (writes and runs the switching and wake decks) |
+| benches/ | ngspice decks (switching, thresholds, powerdown, wake, core, load_charge, the driver fixture and the model bench's block decks model_*.sp), and crossings.toml |
+| model/ | measure.py (figures from the saved waveforms), probes.py (output devices by their nets), run_bench.py (writes and runs the switching and wake decks), astgate_model.py (the model's equations), edges.py (its measurement code), model_bench.py (the model bench), sweep.py and law_check.py |
+| rtl/ | astgate_pdctl.sv (logic view of the power-down control) and astgate_seq.sv (phase-shed sequencer) |
+| tb/ | the logic bench, the reset test and the replay bench, with their runners |
+| flow/ | the sequencer's ORFS configuration, constraints, run script and report reader |
 | signoff/ | configurations of the driver and the drawn core, the locked limits, the pending list |
 | tests/ | pytest, cases/ (own inputs), faults/ (planted faults as patches) |
-| doc/ | design review, failure notes, layout notes, corner crossings, and the plots with their scripts |
+| doc/ | datasheet, design review, failure notes, layout notes, corner crossings, and the plots with their scripts |
 
 ## Measurement notes
 
