@@ -33,13 +33,6 @@ class ReplayError(Exception):
     pass
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ReplayError(f"{name} is not set; run the bench through signoff")
-    return value
-
-
 # vectors
 
 def make_vectors(count=VECTORS, seed=SEED):
@@ -168,10 +161,10 @@ def compare(wave, expected, vdd):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR")).absolute()
-        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        folder = Path(run_bench.environment("SIGNOFF_DIR")).absolute()
+        header, netlist = run_bench.environment("SIGNOFF_HEADER"), run_bench.environment("SIGNOFF_NETLIST")
         try:
-            vdd = float(environment("SIGNOFF_VDD"))
+            vdd = float(run_bench.environment("SIGNOFF_VDD"))
         except ValueError:
             raise ReplayError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
         if vdd <= 0:
