@@ -1,6 +1,6 @@
 CELLS := astgate_schmitt astgate_pdctl astgate_predrv astgate_nog astgate_out
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/astgate_core.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/astgate_core.spice build/netlist/astgate_driver.spice
 CONFIG := signoff/astgate.toml
 
 .PHONY: all netlist layout tt pytest check signoff rules crossings flow model-sweep law-check clean
@@ -21,15 +21,21 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 build/netlist/astgate_core.spice: netlist/astgate_core.spice build/netlist/astgate_predrv.spice build/netlist/astgate_nog.spice build/netlist/astgate_out.spice
 	cat $^ > $@
 
+# the macro's schematic: its hand-written level and every leaf below it
+build/netlist/astgate_driver.spice: netlist/astgate_driver.spice build/netlist/astgate_schmitt.spice build/netlist/astgate_pdctl.spice build/netlist/astgate_core.spice
+	cat $^ > $@
+
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := astgate_core
 
-layout: build/layout/astgate_core.mag
+layout: $(DRAWN:%=build/layout/%.mag)
 
-# magic writes the top cell, its generated device cells and the GDS into the folder it runs in
-build/layout/astgate_core.mag build/layout/astgate_core.gds: layout/astgate_core.tcl
-	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/astgate_core.tcl > magic.log 2>&1
-	@test -s build/layout/astgate_core.mag && test -s build/layout/astgate_core.gds || { echo "magic wrote no layout, see build/layout/magic.log" >&2; exit 1; }
+# magic writes the cell, its generated device cells and the GDS into the folder it runs in; the
+# device cells' names follow their parameters, so the scripts can share one folder
+build/layout/%.mag build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout && rm -f build/layout/$*.mag build/layout/$*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
+	@test -s build/layout/$*.mag && test -s build/layout/$*.gds || { echo "magic wrote no layout of $*, see build/layout/$*.log" >&2; exit 1; }
 
 TT_FIGURES = $(shell python3 -c 'import sys; sys.path.insert(0, "model"); import measure; print(*measure.FIGURES["switching"])')
 
@@ -75,8 +81,11 @@ crossings: netlist layout
 	done 2>&1 | tee build/crossings.log; \
 	! grep -Eq '^exit status [1-9]' build/crossings.log
 
-rules: build/layout/astgate_core.gds
-	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/wide_metal_space.py $<
+# the wide-metal spacing of every drawn cell, each GDS on its own
+rules: $(DRAWN:%=build/layout/%.gds)
+	@for gds in $^; do \
+	  $${PYTHON_EXE:-/opt/eda/bin/python3} layout/wide_metal_space.py $$gds || exit 1; \
+	done
 
 FLOW_INPUTS := rtl/astgate_seq.sv flow/run.sh flow/config.mk flow/astgate_seq.sdc flow/make_tracks.tcl \
                flow/fastroute.tcl flow/sta.tcl

@@ -9,29 +9,7 @@ load astgate_core -force
 snap internal
 drc off
 
-proc um {value} { return [expr {round($value * 200) / 200.0}]um }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc text {net layer x1 y1 x2 y2 {port 0}} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    if {$port} { port make }
-}
-
-# vias from metal1 up to metal top over one region, each level padded 0.05 um in y and
-# 0.03 um in x, which keeps the pads of 1 um fingers above the minimum metal area
-proc stack {x1 y1 x2 y2 top} {
-    for {set level 2} {$level <= $top} {incr level} {
-        rect metal$level [expr {$x1 - 0.03}] [expr {$y1 - 0.05}] [expr {$x2 + 0.03}] [expr {$y2 + 0.05}]
-    }
-    for {set level 1} {$level < $top} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # rows, channel and rails (um)
 set pitch(p) 0.78
@@ -78,13 +56,8 @@ proc device {name kind w l nf x row drain source gate {drain_band inner} {ring 1
     set width [expr {$nf * $pitch($kind) + 1.02}]
     set height [expr {$finger + 1.18}]
     set y [expr {$row eq "top" ? $y_vdd - 0.08 - $height : $y_vss + 0.08}]
-    box [um $x] [um $y] [um $x] [um $y]
-    set model [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
-    magic::gencell sg13g2::$model $name w $finger l $l nf $nf guard $ring conn_gates 1 viasrc 0 viadrn 0
+    lassign [fet $name $kind $finger $l $nf $x $y $ring] cx cy
     lappend taps($row) [expr {$x - 1.2}] [expr {$x + $width + 1.2}]
-    lassign [instance list abutment $name] ax1 ay1 ax2 ay2
-    set cx [expr {($ax1 + $ax2) / 2.0}]
-    set cy [expr {($ay1 + $ay2) / 2.0}]
     set sign [expr {$row eq "top" ? 1 : -1}]
 
     # bands for the S/D vias, measured from the rail side of the fingers
