@@ -37,13 +37,13 @@ build/layout/%.mag build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	@test -s build/layout/$*.mag && test -s build/layout/$*.gds || { echo "magic wrote no layout of $*, see build/layout/$*.log" >&2; exit 1; }
 
-TT_FIGURES = $(shell python3 -c 'import sys; sys.path.insert(0, "model"); import measure; print(*measure.FIGURES["switching"])')
+TT_FIGURES = $(shell python3 -c 'import sys; sys.path.insert(0, "benches"); import measure; print(*measure.FIGURES["switching"])')
 
 # signoff sim exits 1 on a missed row, which is no fault of the run: the run counts as good when
 # it printed every figure of the bench, and the missed rows are named
 tt: netlist layout
 	@signoff sim $(CONFIG) switching --corner tt --samples 0 | tee build/tt.log; \
-	figures="$(TT_FIGURES)"; [ -n "$$figures" ] || { echo "tt: can't read the figure list of model/measure.py" >&2; exit 1; }; \
+	figures="$(TT_FIGURES)"; [ -n "$$figures" ] || { echo "tt: can't read the figure list of benches/measure.py" >&2; exit 1; }; \
 	line=$$(grep '^switching tt: ' build/tt.log); \
 	for figure in $$figures; do \
 	  echo "$$line" | grep -Eq "[:,] $$figure=[-+0-9.e]+(,|$$)" || { echo "tt: the run printed no $$figure, so it failed" >&2; exit 1; }; \

@@ -13,7 +13,7 @@ vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.25n 0)
 set num_threads=1
 save v(vddh) v(in) v(pd) v(sg) v(xdut.xcore.pg) v(xdut.xcore.ng)
 + i(vsense_vddh) i(vsense_vddo) i(vsense_vsso) i(vsense_sg)
-* output-stage channel currents, summed over the fingers by model/run_bench.py
+* output-stage channel currents, summed over the fingers by benches/run_bench.py
 * probes: save pch nch
 run
 let vddh = v(vddh)

@@ -20,7 +20,7 @@ vpd pd_src 0 pwl(0 {vdd} 30n {vdd} 30.25n 0 62n 0 62.25n {vdd} 100.5n {vdd} 100.
 .control
 set num_threads=1
 save v(vddh) v(in) v(pd) v(sg)
-* output-stage channel currents, summed over the fingers by model/run_bench.py
+* output-stage channel currents, summed over the fingers by benches/run_bench.py
 * probes: save pch clamp
 run
 let vddh = v(vddh)

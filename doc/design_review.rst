@@ -146,7 +146,7 @@ it, and its state. The runs named are these:
      - The extraction writes one device a gate stripe and renumbers them, so a probe renamed to one
        finger reads one finger of thirty and lets a crowbar fifteen times too large pass.
      - serious
-     - model/probes.py finds every output finger by its nets in the simulated netlist (VDDO to
+     - benches/probes.py finds every output finger by its nets in the simulated netlist (VDDO to
        SG, SG to VSSO, SG to VSS), and the switching and wake benches sum their channel currents.
        It fails unless the widths add up to 300 um, 150 um and 20 um.
      - pytest on small netlists (schematic-style, extracted with renumbered fingers, a missing

@@ -13,10 +13,11 @@ import numpy as np
 
 import astgate_model
 import edges
-import measure
-from run_bench import BenchError, environment, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+from run_bench import BenchError, environment, simulate  # noqa: E402
 PARAMS = "model_params.json"
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 

@@ -10,7 +10,7 @@ import numpy as np
 
 import icarus
 
-sys.path.insert(0, str(icarus.ROOT / "model"))
+sys.path.insert(0, str(icarus.ROOT / "benches"))
 import measure  # noqa: E402
 import run_bench  # noqa: E402
 

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 
@@ -415,7 +415,7 @@ def test_run_folder_must_be_named(monkeypatch, capsys):
 
 
 def test_command_line_reads_signoff_dir(tmp_path):
-    command = [sys.executable, str(ROOT / "model" / "measure.py"), "powerdown"]
+    command = [sys.executable, str(ROOT / "benches" / "measure.py"), "powerdown"]
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
 
     absent = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)

@@ -176,8 +176,8 @@ which CI prints. Other targets:
 | cells/ | the five leaf cells as xschem schematics and symbols, drawn by hand |
 | netlist/ | astgate_core and astgate_driver, hand-written SPICE |
 | layout/ | astgate_core.tcl (the core in Magic) and wide_metal_space.py (the wide-metal spacing check) |
-| benches/ | ngspice decks (switching, thresholds, powerdown, wake, core, load_charge, the driver fixture and the model bench's block decks model_*.sp), and crossings.toml |
-| model/ | measure.py (figures from the saved waveforms), probes.py (output devices by their nets), run_bench.py (writes and runs the switching and wake decks), astgate_model.py (the model's equations), edges.py (its measurement code), model_bench.py (the model bench), sweep.py and law_check.py |
+| benches/ | ngspice decks (switching, thresholds, powerdown, wake, core, load_charge, the driver fixture and the model bench's block decks model_*.sp), crossings.toml, and the benches' Python: measure.py (figures from the saved waveforms), probes.py (output devices by their nets) and run_bench.py (writes and runs the switching and wake decks) |
+| model/ | the behavioural model: astgate_model.py (its equations), edges.py (its measurement code), model_bench.py (the fit and the comparison with the transistors), sweep.py and law_check.py |
 | rtl/ | astgate_pdctl.sv (logic view of the power-down control) and astgate_seq.sv (phase-shed sequencer) |
 | tb/ | the logic bench, the reset test and the replay bench, with their runners |
 | flow/ | the sequencer's ORFS configuration, constraints, run script and report reader |
@@ -190,7 +190,7 @@ which CI prints. Other targets:
 Shoot-through on an edge is the integral of max(0, min(i_p, i_n)) over the half period after the
 edge, where i_p and i_n are the channel currents of the output pMOS and nMOS taken from the device
 models, over the switch-gate charge of that edge. The extraction writes one device a gate stripe
-and renumbers them, so model/probes.py finds every output finger by its nets in the simulated
+and renumbers them, so benches/probes.py finds every output finger by its nets in the simulated
 netlist (VDDO to SG, SG to VSSO, and SG to VSS for the clamp) and the bench sums their currents;
 it fails unless the widths add up to 300 um, 150 um and 20 um. The VDDO and VSSO pin currents
 carry the output devices' gate displacement current and read low (see doc/design_review.rst), so
