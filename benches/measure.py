@@ -347,24 +347,60 @@ def measure_powerdown(wave):
     return values, missing
 
 
+def partial_excursions(time, values, low, high):
+    """(leave, return) of every excursion that leaves one band and comes back without reaching the
+    other: above low and back without passing high, or below high and back without passing low."""
+    partial = []
+    state = "low" if values[0] < low else "high" if values[0] > high else None
+    leaving = None
+    for stamp, value in zip(time, values):
+        if state == "low":
+            if value > low and leaving is None:
+                leaving = stamp
+            if value > high:
+                state, leaving = "high", None
+            elif value < low and leaving is not None:
+                partial.append((leaving, stamp))
+                leaving = None
+        elif state == "high":
+            if value < high and leaving is None:
+                leaving = stamp
+            if value < low:
+                state, leaving = "low", None
+            elif value > high and leaving is not None:
+                partial.append((leaving, stamp))
+                leaving = None
+        elif value < low:
+            state = "low"
+        elif value > high:
+            state = "high"
+    return partial
+
+
 def measure_wake(wave):
     time, vddh = wave["time"], supply(wave)
-    inputs = pulses(time, wave["in"], vddh / 2)
-    outputs = pulses(time, wave["sg"], 0.1 * vddh)
+    low, half, high = 0.1 * vddh, 0.5 * vddh, 0.9 * vddh
+    inputs = pulses(time, wave["in"], half)
+    outputs = pulses(time, wave["sg"], half)
     if not inputs:
         raise MeasureError("IN never rises above VDDH/2")
 
     values = {"sg_pulses": len(outputs)}
     missing = {}
 
-    # runts
+    # partial excursions are runts whatever their width; the rest are matched to IN by width at VDDH/2
+    partial = partial_excursions(time, wave["sg"], low, high)
     record_end = time[-1]
-    entries = crossings(time, wave["pd"], vddh / 2, True)
+    entries = crossings(time, wave["pd"], half, True)
     matched = set()
-    runts = cut = 0
+    runts, cut = len(partial), 0
     for start, end in outputs:
         if end is None:
             runts += start < record_end - OPEN_PULSE_GRACE
+            continue
+        # a pulse at VDDH/2 that overlaps a partial excursion (a partial pulse past VDDH/2, or a whole
+        # one with a dip) is counted once, as that excursion
+        if any(leave <= end and start <= back for leave, back in partial):
             continue
 
         # power-down asserted during a pulse ends it early on purpose
@@ -385,10 +421,10 @@ def measure_wake(wave):
         width = (record_end if fall is None else fall) - rise
         runts += abs((end - start) - width) > RUNT_TOLERANCE
     values["pd_cut_pulses"] = cut
-    if outputs:
+    if outputs or partial:
         values["runt_pulses"] = int(runts)
     else:
-        missing["runt_pulses"] = "SG never rises above 10 % of VDDH"
+        missing["runt_pulses"] = "SG never rises above VDDH/2 nor makes a partial excursion"
 
     values["clamp_crowbar_pc"] = crowbar_charge(time, wave["i_pch"], wave["i_clamp"],
                                                 time[0], time[-1]) * 1e12

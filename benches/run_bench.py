@@ -92,6 +92,25 @@ def write_deck(bench, folder, header, netlist, found, prefix=probes.PREFIX):
     return path
 
 
+def write_plain_deck(name, folder, header, netlist):
+    """A deck of benches/ with the models and cells included, and its own includes made absolute
+    where they name a file of the project."""
+    source = ROOT / "benches" / f"{name}.sp"
+    try:
+        lines = source.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"can't read {source}: {error.strerror}") from None
+    deck = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        include = re.match(r"""(?i)(\.inc\w*\s+)['"]?([^'"\s]+)['"]?\s*$""", line)
+        if include and not Path(include[2]).is_absolute() and (ROOT / include[2]).exists():
+            line = f'{include[1]}"{ROOT / include[2]}"'
+        deck.append(line)
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
 # simulation
 
 def simulate(deck, folder):

@@ -17,7 +17,8 @@ import edges
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-from run_bench import BenchError, environment, simulate  # noqa: E402
+from pulse_sweep import pulse_train as sweep_train  # noqa: E402
+from run_bench import BenchError, environment, simulate, write_plain_deck  # noqa: E402
 PARAMS = "model_params.json"
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 
@@ -38,27 +39,10 @@ PULSE_SOURCES = (("schmitt", "vin", "in_src", 0.25e-9), ("pdctl", "vs", "s_src",
 RESISTOR_NOISE = (0.8, 1.25)
 
 
-def write_deck(name, folder, header, netlist):
-    source = ROOT / "benches" / f"{name}.sp"
-    try:
-        lines = source.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"can't read {source}: {error.strerror}") from None
-    deck = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
-    for line in lines[1:]:
-        include = re.match(r"""(?i)(\.inc\w*\s+)['"]?([^'"\s]+)['"]?\s*$""", line)
-        if include and not Path(include[2]).is_absolute() and (ROOT / include[2]).exists():
-            line = f'{include[1]}"{ROOT / include[2]}"'
-        deck.append(line)
-    path = Path(folder) / f"{name}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
-
-
 def run(name, folder, header, netlist, outputs=()):
     for output in outputs:
         (Path(folder) / output).unlink(missing_ok=True)
-    log = simulate(write_deck(name, folder, header, netlist), folder)
+    log = simulate(write_plain_deck(name, folder, header, netlist), folder)
     for output in outputs:
         if not (Path(folder) / output).exists():
             raise BenchError(f"{name}: ngspice wrote no {output}")
@@ -155,22 +139,7 @@ def input_capacitance(path, vdd):
 # pulse trains
 
 def pulse_train(edge, vdd):
-    """PWL points of high pulses and then low pulses of every width, and the 50 % times of their starts."""
-    points, starts = [(0.0, 0.0)], {"high": [], "low": []}
-    time = PULSE_START
-    for level, base in (("high", 0.0), ("low", vdd)):
-        if level == "low":
-            points += [(time - edge / 2, 0.0), (time + edge / 2, vdd)]
-            time += PULSE_SLOT
-        for width in PULSE_WIDTHS:
-            starts[level].append(time)
-            # a pulse shorter than its edge is a triangle that peaks short of the rail
-            top = vdd - base if width > edge else base + (vdd - 2 * base) * (0.5 + width / (2 * edge))
-            shape = [(time - edge / 2, base), (time + edge / 2, top), (time + width - edge / 2, top),
-                     (time + width + edge / 2, base)]
-            points += shape if width > edge else [shape[0], (time + width / 2, top), shape[3]]
-            time += PULSE_SLOT
-    return points, starts, time
+    return sweep_train(edge, vdd, PULSE_WIDTHS, PULSE_SLOT, PULSE_START)
 
 
 def pulse_sources(vdd):

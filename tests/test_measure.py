@@ -339,6 +339,56 @@ def test_wake_runt_good_and_unmatched_pulses(tmp_path, capsys):
     assert figures["clamp_crowbar_pc"] == pytest.approx(10 / 7, rel=1e-5)
 
 
+def slow_sg(rise, fall, rise_time, fall_time):
+    # 10 % to 90 % edge times over the 80 % of the swing that they span
+    rise_half, fall_half = rise_time / 0.8 / 2, fall_time / 0.8 / 2
+    return ([0.0, rise - rise_half, rise + rise_half, fall - fall_half, fall + fall_half, 80.0],
+            [0.0, 0.0, VDD, VDD, 0.0, 0.0])
+
+
+def test_wake_whole_pulse_with_slow_edges_is_no_runt():
+    # 5.2 ns at VDDH/2 against IN's 5 ns; at 10 % it would be 6.4 ns
+    columns = wake([(40.0, 45.0)], [])
+    columns["sg"] = np.interp(columns["time"] / NS, *slow_sg(41.5, 46.7, 1.4, 1.05))
+    values, missing = measure.measure_wake(columns)
+    assert not missing
+    assert (values["sg_pulses"], values["runt_pulses"]) == (1, 0)
+
+
+def test_wake_partial_pulse_is_a_runt():
+    # SG up to 1.24 V and back, never past VDDH/2, for a short IN pulse
+    columns = wake([(40.0, 40.3)], [])
+    columns["sg"] = np.interp(columns["time"] / NS, [0.0, 41.0, 41.6, 42.2, 80.0], [0.0, 0.0, 1.24, 0.0, 0.0])
+    values, missing = measure.measure_wake(columns)
+    assert not missing
+    assert (values["sg_pulses"], values["runt_pulses"]) == (0, 1)
+
+
+def test_wake_partial_gap_is_a_runt():
+    # a short low gap in IN takes SG down to 2.25 V and back up, never below 10 %
+    columns = wake([(40.0, 50.0), (50.6, 70.0)], [])
+    columns["sg"] = np.interp(columns["time"] / NS, [0.0, 41.0, 41.8, 51.0, 51.5, 52.0, 71.0, 71.8, 80.0],
+                              [0.0, 0.0, VDD, VDD, 2.25, VDD, VDD, 0.0, 0.0])
+    values, missing = measure.measure_wake(columns)
+    assert not missing
+    assert values["runt_pulses"] == 1
+
+
+def test_wake_partial_pulse_past_half_counts_once():
+    # SG to 2.5 V: a pulse at VDDH/2 of about the right width, yet partial
+    columns = wake([(40.0, 41.0)], [])
+    columns["sg"] = np.interp(columns["time"] / NS, [0.0, 41.0, 41.8, 42.6, 80.0], [0.0, 0.0, 2.5, 0.0, 0.0])
+    values, _ = measure.measure_wake(columns)
+    assert (values["sg_pulses"], values["runt_pulses"]) == (1, 1)
+
+
+def test_partial_excursions_in_both_directions():
+    time = np.arange(0.0, 10.0, 0.5)
+    values = np.array([0, 1, 0, 0, 3, 3, 2, 3, 3, 0, 0, 2, 0, 0, 3, 3, 3, 1.5, 3, 3], dtype=float)
+    found = measure.partial_excursions(time, values, 0.3, 2.7)
+    assert found == [(0.5, 1.0), (3.0, 3.5), (5.5, 6.0), (8.5, 9.0)]
+
+
 def test_wake_input_pulse_matches_once():
     values, _ = measure.measure_wake(wake([(40.0, 42.0)], [(41.0, 43.0), (43.5, 45.5)]))
     assert values["runt_pulses"] == 1
