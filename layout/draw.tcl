@@ -24,9 +24,9 @@ proc stack {x1 y1 x2 y2 top} {
     }
 }
 
-# one hv MOS from the kit's generator, its box's lower left corner at x y, with joined gates and
-# no S/D vias (the scripts strap the stripes themselves); returns the centre of the device cell,
-# where the generator puts its origin
+# one hv MOS from the kit's generator at x y, with joined gates and no S/D vias (the scripts strap
+# the stripes themselves); returns the centre of the device cell's abutment box, which is the
+# centre of its fingers only while the gate contacts sit on both ends (the generator's default)
 proc fet {name kind w l nf x y {guard 1} args} {
     set model [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
     box [um $x] [um $y] [um $x] [um $y]
