@@ -37,7 +37,8 @@ meas tran t_rise trig v(sg) val=$low rise=1 td=30n targ v(sg) val=$high rise=1 t
 meas tran t_fall trig v(sg) val=$high fall=1 td=35n targ v(sg) val=$low fall=1 td=35n
 let t_rise_ns = t_rise * 1e9
 let t_fall_ns = t_fall * 1e9
-let t_edge_ns = t_rise_ns > t_fall_ns ? t_rise_ns : t_fall_ns
+* let reads > as a redirection to a file, so the comparison is written gt
+let t_edge_ns = t_rise_ns gt t_fall_ns ? t_rise_ns : t_fall_ns
 echo t_rise_ns = $&t_rise_ns
 echo t_fall_ns = $&t_fall_ns
 echo t_edge_ns = $&t_edge_ns

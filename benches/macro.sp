@@ -26,18 +26,19 @@ foreach cycle 3 4 5 6 7 8 9 10
   meas tran rise_delay trig v(in) val=$half rise=$cycle targ v(sg) val=$half rise=$cycle
   meas tran fall_delay trig v(in) val=$half fall=$cycle targ v(sg) val=$half fall=$cycle
   if rise_delay > 0 & rise_delay < 5n & fall_delay > 0 & fall_delay < 5n
-    let worst_rise = rise_delay > worst_rise ? rise_delay : worst_rise
-    let worst_fall = fall_delay > worst_fall ? fall_delay : worst_fall
+    let worst_rise = rise_delay gt worst_rise ? rise_delay : worst_rise
+    let worst_fall = fall_delay gt worst_fall ? fall_delay : worst_fall
   else
     set complete = 0
   end
 end
 
-* figures only when every edge was found within half a period
+* figures only when every edge was found within half a period; let reads > as a redirection, so
+* the comparisons in let are written gt
 if $complete
   let tpd_rise_ns = worst_rise * 1e9
   let tpd_fall_ns = worst_fall * 1e9
-  let tpd_ns = tpd_rise_ns > tpd_fall_ns ? tpd_rise_ns : tpd_fall_ns
+  let tpd_ns = tpd_rise_ns gt tpd_fall_ns ? tpd_rise_ns : tpd_fall_ns
   echo tpd_rise_ns = $&tpd_rise_ns
   echo tpd_fall_ns = $&tpd_fall_ns
   echo tpd_ns = $&tpd_ns

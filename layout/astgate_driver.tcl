@@ -146,12 +146,13 @@ foreach layer {metal2 metal3} {
 # the column's rails: VDDH of pdctl and VSS of the Schmitt join the core's on Metal2 across the
 # channel; VDDH of the Schmitt rises on its track and VSS of pdctl falls at the left edge
 foreach {cell net} {astgate_pdctl VDDH astgate_schmitt VSS} {
-    lassign [at $cell $net] - y1 - y2
-    rect metal2 $x_column_end [expr {$y1 - 0.2}] [expr {$x_core + 1.0}] [expr {$y2 + 0.2}]
+    lassign [at $cell $net] x1 y1 - y2
+    rect metal2 $x1 [expr {$y1 - 0.2}] [expr {$x_core + 1.0}] [expr {$y2 + 0.2}]
 }
+lassign [at astgate_schmitt VDDH] x_low
 lassign [middle astgate_schmitt VDDH] - y_low
 lassign [middle astgate_pdctl VDDH] - y_high
-rect metal2 $x_column_end [expr {$y_low - 0.3}] [expr {$track(VDDH) + 0.3}] [expr {$y_low + 0.3}]
+rect metal2 $x_low [expr {$y_low - 0.3}] [expr {$track(VDDH) + 0.3}] [expr {$y_low + 0.3}]
 land $track(VDDH) $y_low 2
 land $track(VDDH) $y_high 2
 vertical $track(VDDH) $y_low $y_high
