@@ -26,7 +26,7 @@ build/netlist/astgate_driver.spice: netlist/astgate_driver.spice build/netlist/a
 	cat $^ > $@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := astgate_core
+DRAWN := astgate_pdctl astgate_core
 
 layout: $(DRAWN:%=build/layout/%.mag)
 

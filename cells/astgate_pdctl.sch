@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 N 0 0 1720 0 {lab=VDDH}
-N 100 640 2100 640 {lab=VSS}
+N 100 640 1720 640 {lab=VSS}
 N 320 0 320 50 {lab=VDDH}
 N 320 50 320 80 {lab=VDDH}
 N 0 80 280 80 {lab=PD}
@@ -56,10 +56,8 @@ N 1720 190 1720 450 {lab=CLAMP}
 N 1720 480 1720 510 {lab=VSS}
 N 1720 510 1720 640 {lab=VSS}
 N 1720 320 2300 320 {lab=CLAMP}
-N 2100 320 2100 350 {lab=CLAMP}
-N 2100 410 2100 640 {lab=VSS}
 N 100 800 1220 800 {lab=VDDH}
-N 100 1300 2100 1300 {lab=VSS}
+N 100 1300 1220 1300 {lab=VSS}
 N 320 800 320 850 {lab=VDDH}
 N 320 850 320 880 {lab=VDDH}
 N 720 800 720 850 {lab=VDDH}
@@ -89,10 +87,8 @@ N 1140 880 1140 1180 {lab=DRV_N}
 N 1140 880 1180 880 {lab=DRV_N}
 N 1140 1180 1180 1180 {lab=DRV_N}
 N 1220 1020 2300 1020 {lab=DRV}
-N 2100 1020 2100 1050 {lab=DRV}
-N 2100 1110 2100 1300 {lab=VSS}
 N 100 1460 1220 1460 {lab=VDDH}
-N 0 1960 2100 1960 {lab=VSS}
+N 0 1960 1220 1960 {lab=VSS}
 N 320 1460 320 1510 {lab=VDDH}
 N 320 1510 320 1540 {lab=VDDH}
 N 720 1460 720 1510 {lab=VDDH}
@@ -122,8 +118,6 @@ N 1140 1540 1140 1840 {lab=HOLD_N}
 N 1140 1540 1180 1540 {lab=HOLD_N}
 N 1140 1840 1180 1840 {lab=HOLD_N}
 N 1220 1680 2300 1680 {lab=HOLD}
-N 2100 1680 2100 1710 {lab=HOLD}
-N 2100 1770 2100 1960 {lab=VSS}
 C {ipin.sym} 0 80 0 0 {name=p1 lab=PD}
 C {ipin.sym} 0 370 0 0 {name=p2 lab=S}
 C {opin.sym} 2300 1680 0 0 {name=p3 lab=HOLD}
@@ -153,8 +147,8 @@ C {lab_pin.sym} 640 1540 0 0 {name=l19 lab=ARM_N}
 C {lab_pin.sym} 240 1840 0 0 {name=l20 lab=ARM_N}
 C {lab_wire.sym} 560 1620 0 0 {name=l21 lab=HOLD_N}
 C {lab_wire.sym} 320 1780 0 1 {name=l22 lab=HSTACK}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 80 0 0 {name=M1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2u/0.4u ng=1, set path opens only without pd} 400 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 80 0 0 {name=M1 l=0.4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2u/0.4u ng=2, set path opens only without pd} 400 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 220 0 0 {name=M2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2u/0.4u ng=1, sets arm on a low s} 400 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 220 0 0 {name=M3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -169,18 +163,18 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1200 160 0 0 {name=M7 l=0.4u w=2u ng=1 m=1 model=
 T {2u/0.4u ng=1, latch feedback, light load} 1300 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {1u/0.45u ng=1, latch feedback, light load} 1300 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 880 0 0 {name=M9 l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {5u/0.4u ng=1, fast s path to drv} 400 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 880 0 0 {name=M9 l=0.4u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {5u/0.4u ng=2, fast s path to drv} 400 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 880 0 0 {name=M10 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2u/0.4u ng=1, arm edge is not timing critical} 800 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1060 0 0 {name=M11 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {6u/0.45u ng=1, s device next to the output} 400 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1180 0 0 {name=M12 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {6u/0.45u ng=1, series pair as strong as one} 400 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 880 0 0 {name=M13 l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {10u/0.4u ng=1, fast rising drv into predriver} 1300 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1180 0 0 {name=M14 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {4u/0.45u ng=1, drives predriver input and wire} 1300 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1060 0 0 {name=M11 l=0.45u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {6u/0.45u ng=3, s device next to the output} 400 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1180 0 0 {name=M12 l=0.45u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {6u/0.45u ng=3, series pair as strong as one} 400 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 880 0 0 {name=M13 l=0.4u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10u/0.4u ng=4, fast rising drv into predriver} 1300 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1180 0 0 {name=M14 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4u/0.45u ng=2, drives predriver input and wire} 1300 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1540 0 0 {name=M15 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1u/0.4u ng=1, hold is not timing critical} 400 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1540 0 0 {name=M16 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -193,13 +187,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1540 0 0 {name=M19 l=0.4u w=2u ng=1 m=1 mode
 T {2u/0.4u ng=1, drives two schmitt gates} 1300 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1840 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {1u/0.45u ng=1, drives two schmitt gates} 1300 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 160 0 0 {name=M21 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {6u/0.4u ng=1, drives clamp gate and long wire} 1800 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 480 0 0 {name=M22 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {3u/0.45u ng=1, drives clamp gate and long wire} 1800 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1080 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-T {5f, drv wire to predriver} 2160 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 380 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-T {10f, clamp wire across the core} 2160 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1740 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-T {3f, hold wire to schmitt} 2160 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 160 0 0 {name=M21 l=0.4u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6u/0.4u ng=3, drives clamp gate and long wire} 1800 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 480 0 0 {name=M22 l=0.45u w=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3u/0.45u ng=2, drives clamp gate and long wire} 1800 450 0 0 0.2 0.2 {}
