@@ -163,18 +163,20 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1200 160 0 0 {name=M7 l=0.4u w=2u ng=1 m=1 model=
 T {2u/0.4u ng=1, latch feedback, light load} 1300 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {1u/0.45u ng=1, latch feedback, light load} 1300 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 880 0 0 {name=M9 l=0.4u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {5u/0.4u ng=2, fast s path to drv} 400 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 880 0 0 {name=M10 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2u/0.4u ng=1, arm edge is not timing critical} 800 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 880 0 0 {name=M9 l=0.4u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10u/0.4u ng=4, s to drv
+within 0.15 ns at ss_hot} 400 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 880 0 0 {name=M10 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4u/0.4u ng=1, drv falls
+before hold rises} 800 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1060 0 0 {name=M11 l=0.45u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {6u/0.45u ng=3, s device next to the output} 400 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1180 0 0 {name=M12 l=0.45u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {6u/0.45u ng=3, series pair as strong as one} 400 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 880 0 0 {name=M13 l=0.4u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {10u/0.4u ng=4, fast rising drv into predriver} 1300 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1180 0 0 {name=M14 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {4u/0.45u ng=2, drives predriver input and wire} 1300 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1180 0 0 {name=M14 l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5u/0.45u ng=2, s to drv within 0.15 ns at ss_hot} 1300 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1540 0 0 {name=M15 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1u/0.4u ng=1, hold is not timing critical} 400 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1540 0 0 {name=M16 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -16,7 +16,7 @@ source [file join [file dirname [info script]] draw.tcl]
 set pitch(p) 0.78
 set pitch(n) 0.83
 set rail 1.2
-set n_edge 3.6
+set n_edge 4.1
 set track 0.6
 set tracks {ARM_N HOLD_N PD CLAMP DRV_N DRV ARM S HOLD}
 set track_base 4.6
@@ -26,7 +26,7 @@ foreach net $tracks index [lsearch -all $tracks *] {
     set end($net) -1e9
 }
 set p_edge [expr {$track_base + ([llength $tracks] - 1) * $track + 0.9}]
-set height [expr {$p_edge + 4.2}]
+set height [expr {$p_edge + 5.7}]
 set width 26.3
 
 # Metal1 and Metal2 pads of a via1 over x1..x2, y1..y2 (0.2 um square)
@@ -99,34 +99,34 @@ proc device {name kind w nf x nets gate at} {
 
 # pMOS row: name, width, fingers, left edge, stripe nets, gate and its stripe
 foreach {name w nf x nets gate at} {
-    M15  1 1  1.30 {VDDH HOLD_N}              PD     0
-    M16  1 1  2.93 {HOLD_N VDDH}              ARM_N  1
-    M19  2 1  4.56 {HOLD VDDH}                HOLD_N 1
-    M2   2 1  6.19 {ARM SET}                  S      1
-    M1   2 2  7.77 {SET VDDH SET}             PD     1
-    M3   2 1 10.13 {SET ARM}                  ARM_N  0
-    M7   2 1 11.71 {ARM_N VDDH}               ARM    1
-    M21  6 3 13.34 {CLAMP VDDH CLAMP VDDH}    ARM    1
-    M10  2 1 16.48 {VDDH DRV_N}               ARM    0
-    M9   5 2 18.06 {DRV_N VDDH DRV_N}         S      1
-    M13 10 4 20.42 {VDDH DRV VDDH DRV VDDH}   DRV_N  2
+    M15  1 1  1.30 {VDDH HOLD_N}                 PD     0
+    M16  1 1  2.93 {HOLD_N VDDH}                 ARM_N  1
+    M19  2 1  4.56 {HOLD VDDH}                   HOLD_N 1
+    M2   2 1  6.19 {ARM SET}                     S      1
+    M1   2 2  7.77 {SET VDDH SET}                PD     1
+    M3   2 1 10.13 {SET ARM}                     ARM_N  0
+    M7   2 1 11.71 {ARM_N VDDH}                  ARM    1
+    M21  6 3 13.34 {CLAMP VDDH CLAMP VDDH}       ARM    1
+    M10  4 1 16.48 {VDDH DRV_N}                  ARM    0
+    M9  10 4 18.06 {VDDH DRV_N VDDH DRV_N VDDH}  S      2
+    M13 10 4 21.98 {VDDH DRV VDDH DRV VDDH}      DRV_N  2
 } {
     device $name p $w $nf $x $nets $gate $at
 }
 
 # nMOS row
 foreach {name w nf x nets gate at} {
-    M17  1 1  1.30 {HSTACK HOLD_N}            PD     0
-    M18  1 1  2.93 {HSTACK VSS}               ARM_N  1
-    M20  1 1  4.56 {HOLD VSS}                 HOLD_N 1
-    M5   1 1  6.19 {ARM KEEP}                 S      1
-    M4   1 1  8.42 {VSS ARM}                  PD     0
-    M6   1 1 10.05 {KEEP VSS}                 ARM_N  0
-    M8   1 1 11.71 {ARM_N VSS}                ARM    1
-    M22  3 2 13.34 {CLAMP VSS CLAMP}          ARM    1
-    M12  6 3 16.48 {VSS GATE VSS GATE}        ARM    0
-    M11  6 3 19.96 {GATE DRV_N GATE DRV_N}    S      0
-    M14  4 2 23.25 {VSS DRV VSS}              DRV_N  0
+    M17  1 1  1.30 {HSTACK HOLD_N}               PD     0
+    M18  1 1  2.93 {HSTACK VSS}                  ARM_N  1
+    M20  1 1  4.56 {HOLD VSS}                    HOLD_N 1
+    M5   1 1  6.19 {ARM KEEP}                    S      1
+    M4   1 1  8.42 {VSS ARM}                     PD     0
+    M6   1 1 10.05 {KEEP VSS}                    ARM_N  0
+    M8   1 1 11.71 {ARM_N VSS}                   ARM    1
+    M22  3 2 13.34 {CLAMP VSS CLAMP}             ARM    1
+    M12  6 3 16.48 {VSS GATE VSS GATE}           ARM    0
+    M11  6 3 20.06 {GATE DRV_N GATE DRV_N}       S      2
+    M14  5 2 23.49 {VSS DRV VSS}                 DRV_N  0
 } {
     device $name n $w $nf $x $nets $gate $at
 }
@@ -144,7 +144,7 @@ foreach net {SET KEEP GATE HSTACK} {
 # those of CLAMP and DRV, which fall, so two columns carry all four.
 set pad_y(S) [expr {$p_edge + 0.35}]
 set pad_y(HOLD) [expr {$p_edge + 2.5}]
-set pad_y(CLAMP) $n_edge
+set pad_y(CLAMP) 3.6
 set pad_y(DRV) 0.9
 set pad_x(S) 25.4
 set pad_x(CLAMP) 25.4
