@@ -26,7 +26,7 @@ build/netlist/astgate_driver.spice: netlist/astgate_driver.spice build/netlist/a
 	cat $^ > $@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := astgate_schmitt astgate_core
+DRAWN := astgate_schmitt astgate_pdctl astgate_core astgate_driver
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -36,6 +36,10 @@ build/layout/%.mag build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout && rm -f build/layout/$*.mag build/layout/$*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	@test -s build/layout/$*.mag && test -s build/layout/$*.gds || { echo "magic wrote no layout of $*, see build/layout/$*.log" >&2; exit 1; }
+
+# the macro reads its blocks' built cells, and magic writes its LEF beside its GDS
+build/layout/astgate_driver.mag build/layout/astgate_driver.gds: $(DRAWN:%=build/layout/%.mag)
+build/layout/astgate_driver.lef: build/layout/astgate_driver.mag
 
 TT_FIGURES = $(shell python3 -c 'import sys; sys.path.insert(0, "benches"); import measure; print(*measure.FIGURES["switching"])')
 
