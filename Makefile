@@ -26,7 +26,8 @@ build/netlist/astgate_driver.spice: netlist/astgate_driver.spice build/netlist/a
 	cat $^ > $@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := astgate_schmitt astgate_pdctl astgate_core astgate_driver
+BLOCKS := astgate_schmitt astgate_pdctl astgate_core
+DRAWN := $(BLOCKS) astgate_driver
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -38,7 +39,7 @@ build/layout/%.mag build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s build/layout/$*.mag && test -s build/layout/$*.gds || { echo "magic wrote no layout of $*, see build/layout/$*.log" >&2; exit 1; }
 
 # the macro reads its blocks' built cells, and magic writes its LEF beside its GDS
-build/layout/astgate_driver.mag build/layout/astgate_driver.gds: $(DRAWN:%=build/layout/%.mag)
+build/layout/astgate_driver.mag build/layout/astgate_driver.gds: $(BLOCKS:%=build/layout/%.mag)
 build/layout/astgate_driver.lef: build/layout/astgate_driver.mag
 
 TT_FIGURES = $(shell python3 -c 'import sys; sys.path.insert(0, "benches"); import measure; print(*measure.FIGURES["switching"])')

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the built core layout to a PNG with the kit's layer colours: plot_layout.py GDS PNG."""
+"""Draws a built layout to a PNG with the kit's layer colours: plot_layout.py GDS PNG."""
 
 import os
 import sys

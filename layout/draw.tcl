@@ -31,6 +31,33 @@ proc fet {name kind w l nf x y {guard 1} args} {
     set model [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$model $name w $w l $l nf $nf guard $guard conn_gates 1 viasrc 0 viadrn 0 {*}$args
+    same_device $name [list w $w l $l nf $nf guard $guard {*}$args]
     lassign [instance list abutment $name] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# the generator names a device cell by a short hash of its parameters and draws into a cell of
+# that name if one exists, so two sizes that share a hash silently become one device (seen with a
+# 5 um and a 1 um pMOS); stop when a cell is asked for with other parameters than before, in this
+# script or in a cell that another script left on disk
+proc same_device {name asked} {
+    global device_asked
+    set cell [instance list celldef $name]
+    set found {}
+    if {[info exists device_asked($cell)]} { lappend found $device_asked($cell) }
+    if {[file exists $cell.mag]} {
+        set stream [open $cell.mag]
+        foreach line [split [read $stream] "\n"] {
+            if {[string match "string parameters *" $line]} { lappend found [string range $line 18 end] }
+        }
+        close $stream
+    }
+    foreach stored $found {
+        foreach {key value} $asked {
+            if {![dict exists $stored $key] || [dict get $stored $key] != $value} {
+                error "device $name: cell $cell was made for other parameters ($key)"
+            }
+        }
+    }
+    set device_asked($cell) [dict merge [cellname property $cell parameters] $asked]
 }
