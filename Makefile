@@ -59,20 +59,27 @@ tt: netlist layout
 pytest:
 	python3 -m pytest -q tests
 
-# a failed signoff run still prints the pending list before the verdict gates
-# every configuration in signoff/ runs whole; the drawn core must pass, the driver may stay open on
-# what signoff/pending lists
-check: netlist layout pytest rules flow
-	signoff run signoff/astgate_core.toml | tee build/signoff_core.log; \
-	signoff run $(CONFIG) | tee build/signoff.log; \
-	echo "pending (signoff/pending):"; cat signoff/pending; \
-	core=$$(tail -n 1 build/signoff_core.log); driver=$$(tail -n 1 build/signoff.log); \
-	echo "verdict of the core: $$core"; echo "verdict of the driver: $$driver"; \
-	echo "$$core" | grep -Eq '^SIGNOFF PASS( |$$)' && echo "$$driver" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+# every configuration in signoff/ runs whole, and a failed run still prints before the verdicts
+# gate: the drawn blocks and the macro must pass, the driver may stay open on what signoff/pending
+# lists
+PASSING := astgate_core astgate_schmitt astgate_pdctl astgate_driver
 
-signoff: netlist layout
-	signoff run signoff/astgate_core.toml
-	signoff run $(CONFIG)
+check: netlist layout build/layout/astgate_driver.lef pytest rules flow
+	@for config in $(PASSING) astgate; do \
+	  signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
+	done; \
+	echo "pending (signoff/pending):"; cat signoff/pending; \
+	status=0; \
+	for config in $(PASSING); do \
+	  verdict=$$(tail -n 1 build/signoff_$$config.log); echo "verdict of $$config: $$verdict"; \
+	  echo "$$verdict" | grep -Eq '^SIGNOFF PASS( |$$)' || status=1; \
+	done; \
+	verdict=$$(tail -n 1 build/signoff_astgate.log); echo "verdict of astgate: $$verdict"; \
+	echo "$$verdict" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	exit $$status
+
+signoff: netlist layout build/layout/astgate_driver.lef
+	for config in $(PASSING) astgate; do signoff run signoff/$$config.toml || exit 1; done
 
 CROSSING_CORNERS := ss_cold ff_hot ss_hot_bcs ff_cold_wcs ss_hot_vsw
 

@@ -195,7 +195,8 @@ def pulse_limits(path, vdd):
 # the open copy of the Schmitt for .noise
 
 def open_schmitt(netlist):
-    """astgate_schmitt with the gate of the OUT-driven pMOS of the VPX branch on a pin FB of its own."""
+    """astgate_schmitt with the gate of the OUT-driven pMOS of the VPX branch on a pin FB of its own;
+    the extraction writes that device as one device a finger, all between the same two nets."""
     text = Path(netlist).read_text(errors="replace")
     match = re.search(r"(?ims)^\.subckt\s+astgate_schmitt\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text)
     if not match:
@@ -203,16 +204,18 @@ def open_schmitt(netlist):
     ports = match[1].split()
     if [port.upper() for port in ports] != ["IN", "VPX", "HOLD", "OUT", "VDDH", "VSS"]:
         raise BenchError(f"astgate_schmitt has ports {' '.join(ports)}, not IN VPX HOLD OUT VDDH VSS")
-    body, broken = [], 0
+    body, broken = [], set()
     for line in match[2].splitlines():
         fields = line.split()
         if (len(fields) > 5 and fields[0][0] in "xX" and fields[5].lower() == "sg13_hv_pmos"
                 and fields[2].upper() == "OUT"):
-            fields[2], broken = "FB", broken + 1
+            broken.add(frozenset((fields[1].upper(), fields[3].upper())))
+            fields[2] = "FB"
             line = " ".join(fields)
         body.append(line)
-    if broken != 1:
-        raise BenchError(f"astgate_schmitt has {broken} pMOS gated by OUT, where the VPX branch has one")
+    if len(broken) != 1:
+        raise BenchError(f"astgate_schmitt has {len(broken)} pMOS gated by OUT between distinct nets, "
+                         "where the VPX branch has one")
     return "\n".join([".subckt astgate_schmitt_open IN VPX HOLD OUT FB VDDH VSS", *body,
                       ".ends astgate_schmitt_open", ""])
 

@@ -176,6 +176,11 @@ def test_open_schmitt_breaks_the_branch_feedback(tmp_path):
     assert text.startswith(".subckt astgate_schmitt_open IN VPX HOLD OUT FB VDDH VSS")
     assert "XM4 X FB B VDDH sg13_hv_pmos" in text
     assert "XM7 OUT X VDDH VDDH sg13_hv_pmos" in text
+    extracted = model_bench.open_schmitt(CASES / "model_schmitt_extracted.spice")
+    assert sum(line.split()[2] == "FB" for line in extracted.splitlines() if line.startswith("X")) == 3
+    assert "X7 OUT x VDDH VDDH" in extracted
+    with pytest.raises(BenchError, match="2 pMOS gated by OUT between distinct nets"):
+        model_bench.open_schmitt(CASES / "model_schmitt_split_branch.spice")
     with pytest.raises(BenchError, match="0 pMOS gated by OUT"):
         model_bench.open_schmitt(CASES / "model_schmitt_unbranched.spice")
     other = tmp_path / "other.spice"
