@@ -127,3 +127,41 @@ Clock tree on pwm_in
    With a tree built for pwm_in as well as clk, the flow put buffers on the pulse path and the
    setup slack of the latch and AND fell to 0.07 ns at the slow corner. The tree is built for clk
    alone, and the slack is 0.274 ns.
+
+S to DRV delay over budget once drawn
+   With pdctl drawn, its own row (S to DRV, DRV loaded by the predriver's input gates and HOLD by
+   the Schmitt's hold devices) read 0.191 ns at ss_hot on the schematic and 0.196 ns extracted,
+   against the budget of 0.15 ns. The falling edge waited on M9, the 5 um pMOS that raises DRV_N
+   as S falls. M9 is now 10 um in four fingers and M14 5 um, which gives 0.143 ns extracted. The
+   same row counted one function error on the schematic: HOLD crossed VDDH/2 30 ps to 40 ps
+   before DRV on entry to power-down with S high, because DRV_N rose through the 2 um M10. M10 is
+   now 4 um, and HOLD follows DRV by 116 ps on the schematic and 229 ps extracted at ss_hot.
+
+Two device sizes in one generated cell
+   Magic's generator names each device cell by a short hash of its parameters and draws into a
+   cell of that name if one exists. A 5 um pMOS in two fingers got the name of a 1 um pMOS, so
+   both became a mix of the two, which DRC and LVS of pdctl reported. The fingering was changed,
+   and fet in layout/draw.tcl now stops when a cell comes back made for other parameters, in the
+   same script or on disk from another.
+
+The Schmitt's VDDH left open in the macro
+   The first macro passed DRC but failed LVS: the Schmitt's whole VDDH, wells included, was a net
+   of its own. Its Metal2 bridge to the VDDH track started at the column's right edge, which is
+   the wider pdctl's, 6 um short of the Schmitt. Each rail bridge now starts on its own block's
+   rail.
+
+Via3 outside its Metal3
+   The stubs from the pads ended at the centre of each Metal4 track, so half of every via3 stood
+   outside Metal3 (V3.c1 in signoff's drc). Each landing now has a Metal3 pad around its via.
+
+Edge time of the core bench
+   ngspice reads ``>`` in a ``let`` as a redirection to a file, so ``let t_edge_ns = t_rise_ns >
+   t_fall_ns ? ...`` took the rise time whatever the fall time was, and wrote a stray file. The
+   core's rise time is the longer edge, so core_edge_time was right by chance. The decks now
+   compare with ``gt``.
+
+Open-loop Schmitt of the model
+   With the Schmitt extracted, the model bench stopped: it looked for one pMOS gated by OUT to
+   open the loop for the jitter estimate, and the extraction writes that device as six fingers.
+   It now takes every OUT-gated pMOS, and refuses them when they do not all join the same two
+   nets.

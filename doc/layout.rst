@@ -1,5 +1,97 @@
-Layout of the core
-==================
+Layout
+======
+
+Each drawn cell is one Magic Tcl script in layout/ that places the kit's hv device generators
+(``sg13g2::sg13_hv_pmos`` and ``sg13g2::sg13_hv_nmos``) and straps them, through the drawing
+procedures that all four scripts share (layout/draw.tcl: um, rect, text, stack and fet).
+``make layout`` runs the Schmitt, pdctl and core scripts, then the macro's, in batch Magic with the
+kit's magicrc, and writes each cell, its device cells and its GDS to build/layout/, and the
+macro's LEF beside them. fet stops the script when the generator hands back a device cell that was
+made for other parameters, because the generator names its cells by a short hash of their
+parameters and draws into an existing cell of the same name.
+
+The macro
+---------
+
+astgate_driver is 152.8 um by 55.7 um, 8515 um2 as signoff measures it. The Schmitt (bottom) and
+the power-down control (top) stand in a column at the left, and the core fills the rest. Between
+the column and the core runs a channel of Metal4 tracks on a 1 um pitch, one for each net between
+the blocks (S, HOLD, the Schmitt's VDDH, DRV and CLAMP), and each block's Metal3 pad reaches its
+track on a short Metal3 stub. DRV and CLAMP take the tracks next to the core, so that their stubs
+into the core's left edge cross no other landing. The VSS of pdctl comes down a Metal4 line at the
+left edge, because the DRV pad of pdctl sits over that block's VSS rail. The script reads every
+block's box and pad positions from the built cells, so the straps follow the blocks. The longest
+strap between blocks is the VSS line at the left edge (41 um).
+
+.. figure:: astgate_driver_layout.png
+
+   astgate_driver as built by ``make layout``, drawn by doc/plot_layout.py from
+   build/layout/astgate_driver.gds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Metal
+     - Size
+   * - IN, VPX, PD
+     - left
+     - Metal3 stub to the block's pad
+     - 0.38 um
+   * - SG
+     - right
+     - Metal5 strap from the core's SG bar
+     - 11.8 um, the bar's width
+   * - VDDH
+     - top, left of VDDO
+     - Metal2 and Metal3 rail over the core
+     - 4 um each
+   * - VDDO
+     - top right
+     - the core's Metal2 and Metal3 rail
+     - 4 um each
+   * - VSS
+     - bottom, left of VSSO
+     - Metal2 and Metal3 rail over the core
+     - 4 um each
+   * - VSSO
+     - bottom right
+     - the core's Metal2 and Metal3 rail
+     - 4 um each
+
+The VDDH and VSS rails of the core are widened to 4 um of Metal2 and Metal3 out to the macro's
+edges. By the rms budget of 1 mA per um of width that the core uses, 8 um carries the 3 mA to
+4 mA rms that the predriver and final stages draw from VDDH at 100 MHz. Magic's ``lef write`` gives
+the LEF (CLASS BLOCK, the size above, every port on its metal), which signoff's lef check reads in
+``signoff run signoff/astgate_driver.toml``.
+
+The Schmitt input
+-----------------
+
+astgate_schmitt is 20.45 um by 16.22 um (332 um2). Its thresholds rest on the ratio of the input
+pMOS M2 and the VPX pair M3 and M4 to the input nMOS M5, so these are matched. The pMOS row under
+VDDH holds M2 and the pair in one n-well, all in 2.5 um fingers of one orientation, in the order
+M3 M4 M2 M4 M3, so that each half of the pair has its centroid on M2, with a dummy tied to VDDH at
+each end. The pair is drawn in cells of three fingers rather than finger by finger, because fifteen
+one-finger cells with their rings would not fit the column. M5 stands between two dummies tied to
+VSS in the bottom row, followed by M8 and M6, and the output pMOS M7 and the hold pMOS M1 close the
+pMOS row. Gates and drains reach a channel of six Metal3 tracks on Metal2, and the tracks of IN and
+VPX end in pads on the left edge, those of OUT and HOLD on the right edge. The width of the VPX pair
+is one row of the script's table.
+
+The power-down control
+----------------------
+
+astgate_pdctl is 26.3 um by 16.0 um (421 um2): one pMOS row in one n-well under the VDDH rail and
+one nMOS row over the VSS rail, each rail 1.2 um of Metal1 and Metal2 with a tie strip under it.
+The devices stand in columns with each pMOS above its nMOS partner, so every gate and drain drops
+on Metal2 straight into a channel of nine Metal3 tracks. The nets inside one row (SET, KEEP, GATE
+and HSTACK) are strapped on Metal2. PD has its pad at the left end of its track, and S, HOLD, DRV
+and CLAMP leave the channel on Metal2 at the right for pads on the right edge.
+
+The core
+--------
 
 astgate_core (predriver, non-overlap generator and output stage) is drawn by one Magic Tcl
 script, layout/astgate_core.tcl, from the kit's own hv device generators
@@ -71,7 +163,7 @@ whose 0.22 um space the gate bars inside the generator's rings do not keep.
 Rule checks
 -----------
 
-The kit's DRC and LVS run through ``signoff run signoff/astgate_core.toml`` (items drc and lvs),
+The kit's DRC and LVS run through ``signoff run`` of each drawn cell's configuration (items drc and lvs),
 and the extraction with its capacitance is the netlist that every bench holding the core simulates.
 
 The specification asks for two of the kit's rules to be measured by a script of the project's own
@@ -116,5 +208,6 @@ on any violation:
      - over 50 um
      - 5 um
 
-``make rules`` runs it on the core, in CI too, and the pending list keeps the wide-metal spacing
+``make rules`` runs it on the GDS of every drawn cell, the macro's included, whose SG strap and
+rails are the widest metal and where the 0.6 um rule applies, in CI too, and the pending list keeps the wide-metal spacing
 as an item of the tool with this script standing in.

@@ -7,10 +7,12 @@ VPX, after "CBiCMOS Driver for Switching Power MOSFET Transistors" (Section 4, F
 pin gates the input and clamps the switch gate low. Every device is sg13_hv MOS on VDDH = 3.3 V
 (3.0 V to 3.6 V, 0 C to 100 C).
 
-The core (predriver, non-overlap generator and output stage) is drawn in Magic by one Tcl script
-and passes the kit's DRC and LVS, and its extracted netlist, with its wiring capacitance, is what
-every bench that holds the core simulates. The Schmitt input and the power-down control stay
-schematic, with their estimated wire loads.
+The whole macro is drawn in Magic, one Tcl script a cell: the Schmitt input, the power-down control
+and the core (predriver, non-overlap generator and output stage) as blocks, and astgate_driver as the
+top cell that places and joins them and carries the eight ports and the LEF. Each block and the macro
+pass the kit's DRC and LVS, and every bench simulates the blocks as extracted, with their wiring
+capacitance. The macro's own bench simulates it as extracted from its top cell, wiring between the
+blocks included.
 
 A behavioural model (model/) fitted to block simulations predicts the delays within 1 % of the
 transistors at every corner, and gives the threshold law, duty-cycle distortion and a jitter
@@ -149,22 +151,23 @@ rows missed (it fails only when the run fails or a figure is missing):
 
     make tt
 
-The tests (netlists, layout, pytest, the wide-metal check, both `signoff run`s and the pending
-list):
+The tests (netlists, layout, pytest, the wide-metal check, the sequencer's flow, a `signoff run` of
+each of the five configurations and the pending list):
 
     make check
 
-`bash .ci/run` installs what the tests need and calls `make check`. It fails unless
-`signoff run signoff/astgate_core.toml` ends SIGNOFF PASS and `signoff run signoff/astgate.toml`
-ends SIGNOFF PASS or SIGNOFF OPEN. What is not met or not built yet stands in signoff/pending,
-which CI prints. Other targets:
+`bash .ci/run` installs what the tests need and calls `make check`. It fails unless the runs of
+signoff/astgate_core.toml, astgate_schmitt.toml, astgate_pdctl.toml and astgate_driver.toml
+(the drawn blocks and the macro) end SIGNOFF PASS and the run of signoff/astgate.toml (the driver,
+every locked row of the specification) ends SIGNOFF PASS or SIGNOFF OPEN. What is not met or not
+built yet stands in signoff/pending, which CI prints. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | runs layout/astgate_core.tcl in batch Magic, writing build/layout/astgate_core.mag and .gds |
-| `make rules` | the project's own wide-metal spacing check on the built GDS |
+| `make layout` | runs the layout scripts of the Schmitt, pdctl, core and macro in batch Magic, writing each cell's .mag and .gds, and the macro's LEF, to build/layout/ |
+| `make rules` | the project's own wide-metal spacing check on the GDS of every drawn cell |
 | `make crossings` | the crossing corners of benches/crossings.toml, bench by bench, outside CI |
-| `make signoff` | both `signoff run`s, without the tests |
+| `make signoff` | the five `signoff run`s, without the tests |
 | `make flow` | the sequencer through the stock OpenROAD flow at its slow and fast corners (53 s on 2 cores); `make check` runs it |
 | `make model-sweep` | the model bench at tt, then the model's PWM sweep from 10 % to 90 % duty, 1000 cycles each (about 2 minutes); writes build/model/sweep.txt and doc/model_sweep.png |
 | `make law-check` | the model bench at tt, and the fitted threshold law held to its typical values |
@@ -175,13 +178,13 @@ which CI prints. Other targets:
 |---|---|
 | cells/ | the five leaf cells as xschem schematics and symbols, drawn by hand |
 | netlist/ | astgate_core and astgate_driver, hand-written SPICE |
-| layout/ | astgate_core.tcl (the core in Magic) and wide_metal_space.py (the wide-metal spacing check) |
+| layout/ | draw.tcl (the drawing procedures that every script sources), astgate_schmitt.tcl, astgate_pdctl.tcl and astgate_core.tcl (the blocks), astgate_driver.tcl (the macro's top cell), and wide_metal_space.py (the wide-metal spacing check) |
 | benches/ | ngspice decks (switching, thresholds, powerdown, wake, core, load_charge, the driver fixture and the model bench's block decks model_*.sp), crossings.toml, and the benches' Python: measure.py (figures from the saved waveforms), probes.py (output devices by their nets) and run_bench.py (writes and runs the switching and wake decks) |
 | model/ | the behavioural model: astgate_model.py (its equations), edges.py (its measurement code), model_bench.py (the fit and the comparison with the transistors), sweep.py and law_check.py |
 | rtl/ | astgate_pdctl.sv (logic view of the power-down control) and astgate_seq.sv (phase-shed sequencer) |
 | tb/ | the logic bench, the reset test and the replay bench, with their runners |
 | flow/ | the sequencer's ORFS configuration, constraints, run script and report reader |
-| signoff/ | configurations of the driver and the drawn core, the locked limits, the pending list |
+| signoff/ | configurations of the driver, each drawn block and the macro, the locked limits, the pending list |
 | tests/ | pytest, cases/ (own inputs), faults/ (planted faults as patches) |
 | doc/ | datasheet, design review, failure notes, layout notes, corner crossings, and the plots with their scripts |
 
