@@ -64,12 +64,27 @@ def probe_lines(action, arguments, found, saved, prefix):
     raise BenchError(f"'* probes: {action}' is neither save nor let")
 
 
-def write_deck(bench, folder, header, netlist, found, prefix=probes.PREFIX):
-    source = ROOT / "benches" / f"{bench}.sp"
+def bench_source(name):
+    source = ROOT / "benches" / f"{name}.sp"
     try:
-        lines = source.read_text().splitlines()
+        return source, source.read_text().splitlines()
     except OSError as error:
         raise BenchError(f"can't read {source}: {error.strerror}") from None
+
+
+def absolute_include(line, existing_only=False):
+    """An .include of a relative path made absolute from the project's root; with existing_only,
+    a path that names no file of the project stays relative to the run folder."""
+    include = re.match(r"""(?i)(\.inc\w*\s+)['"]?([^'"\s]+)['"]?\s*$""", line)
+    if not include or Path(include[2]).is_absolute():
+        return line
+    if existing_only and not (ROOT / include[2]).exists():
+        return line
+    return f'{include[1]}"{ROOT / include[2]}"'
+
+
+def write_deck(bench, folder, header, netlist, found, prefix=probes.PREFIX):
+    source, lines = bench_source(bench)
 
     # the title stays first, and the models and cells come before the bench
     deck = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
@@ -80,10 +95,7 @@ def write_deck(bench, folder, header, netlist, found, prefix=probes.PREFIX):
             actions.append(marker[1])
             deck += probe_lines(marker[1], marker[2], found, saved, prefix)
             continue
-        include = re.match(r"""(?i)(\.inc\w*\s+)['"]?([^'"\s]+)['"]?\s*$""", line)
-        if include and not Path(include[2]).is_absolute():
-            line = f'{include[1]}"{ROOT / include[2]}"'
-        deck.append(line)
+        deck.append(absolute_include(line))
     if sorted(set(actions)) != ["let", "save"]:
         raise BenchError(f"{source} needs a '* probes: save' line before run and a '* probes: let' line after it")
 
@@ -95,17 +107,9 @@ def write_deck(bench, folder, header, netlist, found, prefix=probes.PREFIX):
 def write_plain_deck(name, folder, header, netlist):
     """A deck of benches/ with the models and cells included, and its own includes made absolute
     where they name a file of the project."""
-    source = ROOT / "benches" / f"{name}.sp"
-    try:
-        lines = source.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"can't read {source}: {error.strerror}") from None
+    _, lines = bench_source(name)
     deck = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
-    for line in lines[1:]:
-        include = re.match(r"""(?i)(\.inc\w*\s+)['"]?([^'"\s]+)['"]?\s*$""", line)
-        if include and not Path(include[2]).is_absolute() and (ROOT / include[2]).exists():
-            line = f'{include[1]}"{ROOT / include[2]}"'
-        deck.append(line)
+    deck += [absolute_include(line, existing_only=True) for line in lines[1:]]
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
     return path

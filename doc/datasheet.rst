@@ -6,9 +6,9 @@ SG13G2. It drives the gate of a 2 mm by 0.45 um sg13_hv nMOS switch rail to rail
 100 MHz, with edges well under 1 ns and a propagation delay under 2 ns. Its input is a CMOS Schmitt
 trigger whose upper threshold VTH is set by a control voltage VPX, after "CBiCMOS Driver for
 Switching Power MOSFET Transistors" (Section 4, Figure 3). A power-down pin gates the input and
-clamps the switch gate low. Every device is sg13_hv MOS on one 3.3 V supply. The core (predriver,
-non-overlap generator and output stage) is drawn and extracted; the Schmitt trigger and the
-power-down control are characterised as schematics with estimated wire loads.
+clamps the switch gate low. Every device is sg13_hv MOS on one 3.3 V supply. The whole macro is
+drawn, with its LEF. The table of electrical characteristics simulates its blocks as drawn and
+extracted (run G), and every other figure names the run that made it.
 
 Pins
 ----
@@ -322,14 +322,18 @@ in a system.
 Layout
 ------
 
-.. figure:: astgate_core_layout.png
+.. figure:: astgate_driver_layout.png
 
-   astgate_core as built by ``make layout``, drawn by doc/plot_layout.py. doc/layout.rst describes
-   it.
+   astgate_driver as built by ``make layout``, drawn by doc/plot_layout.py. doc/layout.rst
+   describes it.
 
-The core measures 6534 um2 (run D). The output nMOS stands apart from every other substrate tie
-inside its own ring, and the VDDO and VSSO rails are 4 um of Metal2 over 4 um of Metal3. The
-Schmitt trigger and the power-down control are not drawn.
+The macro measures 152.8 um by 55.7 um, 8515 um2 (run G), with the Schmitt trigger (332 um2) and
+the power-down control (421 um2) in a column at its left and the core (6534 um2) beside them. IN,
+VPX and PD are Metal3 pins on the left edge, SG an 11.8 um Metal5 pin on the right edge, VDDH and
+VDDO Metal2 and Metal3 rails along the top edge, and VSS and VSSO along the bottom edge, each 4 um
+wide. ``make layout`` writes the LEF (build/layout/astgate_driver.lef, CLASS BLOCK) for the
+regulator's floorplan. The output nMOS stands apart from every other substrate tie inside its own
+ring.
 
 Choosing the VPX resistor
 -------------------------
@@ -401,8 +405,10 @@ Not characterised
   0.25 ns.
 - Loads other than the specified switch on its 330 ohm drain load at 3.3 V (the crossing corners
   in doc/corners.rst add vsw = 3.6 V at ss_hot).
-- The Schmitt trigger and the power-down control as drawn; they are schematic with estimated wire
-  loads.
+- Wiring between the macro and the switch, and the switch's own gate wiring.
+- The macro's figures other than the delay on its own extraction from the top cell; every other
+  figure simulates the three blocks extracted one by one, without the 17 um to 41 um straps between
+  them.
 - Mismatch of the delays other than the rise-to-fall difference, and mismatch of the model.
 - Measured jitter, supply noise and substrate coupling from the switch.
 - Electromigration and self-heating of the output rails beyond the current-density rule of
