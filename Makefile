@@ -67,7 +67,6 @@ PASSING := astgate_core astgate_schmitt astgate_pdctl astgate_driver
 check: netlist layout build/layout/astgate_driver.lef pytest rules flow
 	@for config in $(PASSING) astgate; do \
 	  signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
-	  cp spec/values.csv build/values_$$config.csv; \
 	done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; \
 	status=0; \
