@@ -126,13 +126,12 @@ Electrical characteristics
 
 Minimum and maximum are taken over the five corners and, where the conditions say so, over the
 fixed-seed mismatch samples at each corner, with the corner of each named. Typical is the tt value
-(for rows judged only with mismatch, the median of the tt samples). Every value comes from run D,
-``signoff run signoff/astgate.toml`` on commit 6f43414 (13.0 minutes on 8 cores), except the core
-edge time, from ``signoff run signoff/astgate_core.toml`` on the same commit (SIGNOFF PASS, 14 s).
-Rows marked extracted core simulate the predriver, non-overlap generator and output stage as
-extracted from the layout with their wiring capacitance, and the Schmitt trigger and power-down
-control as schematics. The threshold rows simulate the Schmitt trigger and the power-down control
-alone, which are schematic.
+(for rows judged only with mismatch, the median of the tt samples). Every value comes from run G,
+``bash .ci/run`` on a fresh clone of commit 3971fdf, whose ``make check`` runs ``signoff run`` on each
+configuration (29.4 minutes in all on 8 cores). Rows marked extracted blocks simulate the
+Schmitt trigger, the power-down control and the core each as extracted from its own layout, with its
+wiring capacitance; the straps between the blocks are in the macro's own run only (macro delay
+1.681 ns at ss_hot against 1.664 ns here). The core edge time simulates the core alone.
 
 .. include:: datasheet_table.rst
 
@@ -285,6 +284,54 @@ input duty plus 0.067 points at every duty, with a spread under 2 ppm, and no pu
 
    Duty at SG and distortion against duty at IN, model at tt. Run E: ``make model-sweep`` on
    commit 6f43414; drawn by model/sweep.py.
+
+Short pulses
+------------
+
+An input pulse shorter than the shortest pulse that the driver passes whole, and longer than the
+longest that it swallows, reaches the switch gate part way. The switch then conducts in
+saturation with the full drain voltage across it, which heats it and draws a current spike from
+the regulator's input. The table gives both edges of that band from single input pulses swept
+from 0.1 ns to 1.5 ns in 50 ps steps (widths at the pin's 50 % points, 0.25 ns edges), with every
+block extracted (run G, bench pulses). A pulse is swallowed when SG stays within 0.5 V of its rail,
+and whole when SG passes from 10 % to 90 % of VDDH and back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High pulse: longest swallowed (ns)
+     - High pulse: shortest whole (ns)
+     - Low pulse: longest swallowed (ns)
+     - Low pulse: shortest whole (ns)
+   * - tt
+     - 0.40
+     - 0.70
+     - 0.45
+     - 0.60
+   * - ss_hot
+     - 0.55
+     - 0.90
+     - 0.70
+     - 0.85
+   * - ff_cold
+     - 0.35
+     - 0.55
+     - 0.30
+     - 0.45
+   * - sf_cold
+     - 0.45
+     - 0.70
+     - 0.45
+     - 0.55
+   * - fs_hot
+     - 0.50
+     - 0.85
+     - 0.65
+     - 0.80
+
+The modulator should therefore give no high pulse shorter than 0.9 ns and no low pulse shorter than
+0.85 ns, or skip such a pulse whole. At 100 MHz that allows duties from 9 % to 91 %.
 
 Power-down and wake
 -------------------

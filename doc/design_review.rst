@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the requirements and the
 plan, each working concrete failing cases through it. A second reading of the plan and the
-specification added case S1, and a reading before the core was drawn added R12 to R16. Each line
+specification added case S1, a reading before the core was drawn added R12 to R16, and a reading of
+the model, logic and datasheet added R17 to R22. Each line
 gives the failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its state. The runs named are these:
 
@@ -26,6 +27,14 @@ it, and its state. The runs named are these:
      - ``signoff run signoff/astgate.toml`` and ``signoff run signoff/astgate_core.toml`` on commit
        6f43414, with the model, the logic, the flow and all four planted faults
      - as run B, and the core alone as run C
+   * - G
+     - ``bash .ci/run`` (``make check``: a ``signoff run`` of each of the five configurations) on a
+       fresh clone of commit 3971fdf, with an empty HOME
+     - every block drawn and extracted, the macro extracted from its top cell, all four planted
+       faults
+   * - H
+     - ``make law-check`` on the sources of commit 3971fdf
+     - the model bench at tt on the extracted blocks
 
 .. list-table::
    :header-rows: 1
@@ -192,4 +201,67 @@ it, and its state. The runs named are these:
        VTH(0) of 1.77 V and range of 0.60 V and is caught (run D). On the thresholds bench the
        same fault still reads a range of 0.547 V at tt, above the 0.4 V limit, and a comparison of
        the fit with that bench would not see it, since the fault moves both alike.
-
+   * - R17
+     - An input pulse a little shorter than the shortest pulse passed whole reaches the switch gate
+       part way (a 0.3 ns high pulse took SG to 1.24 V at tt), so the switch conducts in saturation
+       with the full drain voltage across it. The datasheet gave the shortest whole pulse only.
+     - serious
+     - The bench pulses sweeps single high and low input pulses from 0.1 ns to 1.5 ns in 50 ps
+       steps on the driver with every block extracted, and prints the longest pulse swallowed (SG
+       within 0.5 V of its rail), the shortest passed whole (10 % to 90 % and back) and the band
+       between. The datasheet states the band at each corner.
+     - The project's rows pulse_band_high and pulse_band_low (stretch, no bound), and pytest with
+       known answers (tests/test_pulses.py).
+     - Met. Run G, longest swallowed / shortest whole in ns, high then low: tt
+       0.40 / 0.70 and 0.45 / 0.60, ss_hot 0.55 / 0.90 and 0.70 / 0.85, ff_cold 0.35 / 0.55 and
+       0.30 / 0.45, sf_cold 0.45 / 0.70 and 0.45 / 0.55, fs_hot 0.50 / 0.85 and 0.65 / 0.80, so the
+       band is 0.20 ns to 0.35 ns for high pulses and 0.10 ns to 0.15 ns for low ones. The model's shortest whole pulse (run G) against the
+       transistors' is within one 50 ps step for high pulses at every corner, and longer by
+       10 ps to 115 ps for low pulses (conservative). It is optimistic only inside a step: at
+       fs_hot the model gives 0.81 ns where the sweep finds 0.80 ns partial and 0.85 ns whole, and
+       at tt 0.68 ns where 0.65 ns is partial and 0.70 ns whole.
+   * - R18
+     - The benches' measurement module, probe finder and deck writer sat in model/ beside the
+       behavioural model, so model/ did not say what it holds.
+     - minor
+     - measure.py, probes.py and run_bench.py moved to benches/ with the pulse bench's
+       pulse_sweep.py; model/ keeps the model, its fit, sweep and law check.
+     - The README's file table and the imports that pytest runs.
+     - Fixed.
+   * - R19
+     - Once the Schmitt's layout key is in the driver's configuration, a VPX branch halved in the
+       schematic alone no longer reaches the simulated netlist, and the fault goes uncaught.
+     - serious
+     - tests/faults/vpx_branch_halved.patch halves the pair (M3 and M4, 15 um to 7.5 um) in
+       cells/astgate_schmitt.sch and in layout/astgate_schmitt.tcl together, with
+       ``build = "make netlist layout"``. On a patched copy the Schmitt alone still passes drc and
+       lvs, and its range falls from 0.976 V to 0.558 V at tt.
+     - The faults group of the whole run (``make law-check``).
+     - Fixed. Caught in run G: the fitted law moves to VTH(0) 1.786 V and a range of
+       0.606 V, and ``make law-check`` exits 2. Clean, ``make law-check`` fits VTH(0) 2.230 V and a range of 1.051 V to
+       the extracted Schmitt at tt (run H), within 0.1 V of the typical 2.19 V and 1.01 V.
+   * - R20
+     - The slow mode's planted fault (segment B's NOR ignores the sensed PG) cannot show with SLOW
+       high.
+     - serious
+     - The fault is to be aimed at shoot_fall with SLOW low and patched into the schematic and the
+       layout together.
+     - The faults group, once the slow mode is built.
+     - Open. The slow-edge mode is not built yet; signoff/pending lists slow_mode and
+       slow_mode_fault.
+   * - R21
+     - The runt count took SG's width at 10 % of VDDH against IN's at VDDH/2, so a whole pulse with
+       slow edges counted as a runt and a partial pulse (SG to 1.24 V and back) did not.
+     - serious
+     - Both widths are taken at VDDH/2 with 1 ns of tolerance, and any SG excursion above 10 % that
+       does not pass 90 %, or fall below 90 % that does not pass 10 %, is a runt.
+     - pytest cases with known answers (a whole pulse with 1.4 ns and 1.05 ns edges is none, a pulse
+       that peaks at 1.24 V is one, a gap that bottoms at 2.25 V is one), and wake_runts rerun.
+     - Fixed. wake_runts reads 0 at every corner (run G).
+   * - R22
+     - The own wide-metal check read the core's GDS alone, while the macro's SG strap and rails are
+       the widest metal, where the 0.6 um rule applies.
+     - minor
+     - ``make rules`` runs on the GDS of every drawn cell, the macro's included.
+     - make rules in CI.
+     - Fixed. No violation in any of the four cells (run G).
