@@ -63,10 +63,20 @@ pytest:
 # gate: the drawn blocks and the macro must pass, the driver may stay open on what signoff/pending
 # lists
 PASSING := astgate_core astgate_schmitt astgate_pdctl astgate_driver
+CONFIGS := $(PASSING) astgate
 
+# the five runs start together, so the blocks' runs (under half a minute each, on three to six
+# cores) overlap one another and the driver's; each run writes its own log and errors, printed in
+# turn once every run has ended, and each verdict is still the last line of its log
 check: netlist layout build/layout/astgate_driver.lef pytest rules flow
-	@for config in $(PASSING) astgate; do \
-	  signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
+	@rm -f $(CONFIGS:%=build/signoff_%.log) $(CONFIGS:%=build/signoff_%.err)
+	@for config in $(CONFIGS); do \
+	  { signoff run signoff/$$config.toml > build/signoff_$$config.log 2> build/signoff_$$config.err; \
+	    echo "signoff run of $$config ended, exit status $$?"; } & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run signoff/$$config.toml:"; cat build/signoff_$$config.log build/signoff_$$config.err; \
 	done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; \
 	status=0; \

@@ -1,7 +1,7 @@
 astgate model: Schmitt VTH and VTL at eleven VPX steps, loaded by the power-down control
 
 * the slow triangle of the thresholds bench, so the fitted law sees the same thresholds
-.param ramp=1.6u
+.param ramp=1.4u
 .option trtol=1 chgtol=1e-16
 
 vdd vddh 0 {vdd}
@@ -32,7 +32,7 @@ set half = $&half
 foreach step 0 10 20 30 40 50 60 70 80 90 100
   let vpx_value = $step / 100 * $supply
   alter vvpx dc = vpx_value
-  tran 2n 3.25u
+  tran 8n 2.85u
   let rise_cross = -1
   let fall_cross = -1
   meas tran rise_cross find v(in_pin) when v(s)=$half rise=1 td=8n
