@@ -13,7 +13,7 @@ xrdrv drv_src drv 0 rppd w=2u l=0.5u
 vclamp clamp_src 0 pwl(0 {vdd} 5n {vdd} 5.25n 0)
 xrclamp clamp_src clamp 0 rppd w=2u l=0.5u
 
-xcore drv clamp sg_pin vddh vddo vsso 0 astgate_core
+xcore drv clamp 0 sg_pin vddh vddo vsso 0 astgate_core
 
 * switch with its drain load on its own supply
 vsense_sg sg_pin sg 0

@@ -14,7 +14,8 @@ xrpd pd_src pd 0 rppd w=2u l=0.5u
 vvpx vpx_src 0 0
 xrvpx vpx_src vpx 0 rppd w=0.5u l=19.2u
 
-xdut in vpx pd sg_pin vddh vddo vsso 0 astgate_driver
+* slow tied low: the specified full-strength mode
+xdut in vpx pd 0 sg_pin vddh vddo vsso 0 astgate_driver
 
 * switch with its drain load on its own supply
 vsense_sg sg_pin sg 0

@@ -4,7 +4,7 @@ astgate model: core delay from DRV to the switch gate against the DRV edge
 .subckt core_stage drv_src clamp_src vddh vsw_src
 xrdrv drv_src drv 0 rppd w=2u l=0.5u
 xrclamp clamp_src clamp 0 rppd w=2u l=0.5u
-xcore drv clamp sg vddh vddh 0 0 astgate_core
+xcore drv clamp 0 sg vddh vddh 0 0 astgate_core
 xsw swd sg 0 0 sg13_hv_nmos w=2000u l=0.45u ng=200
 xrl vsw_src swd 0 rsil w=1u l=46.3u
 .ends

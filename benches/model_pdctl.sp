@@ -5,7 +5,7 @@ astgate model: power-down control delay from S to DRV against the S edge, loaded
 xrs s_src s 0 rppd w=2u l=0.5u
 xrpd pd_src pd 0 rppd w=2u l=0.5u
 xpdctl pd s hold drv clamp vddh 0 astgate_pdctl
-xcore drv clamp sg vddh vddh 0 0 astgate_core
+xcore drv clamp 0 sg vddh vddh 0 0 astgate_core
 xsw swd sg 0 0 sg13_hv_nmos w=2000u l=0.45u ng=200
 xrl vsw_src swd 0 rsil w=1u l=46.3u
 .ends

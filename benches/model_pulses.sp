@@ -23,14 +23,14 @@ xclampp clamp_load clamp1 vddh vddh sg13_hv_pmos w=5u l=0.4u
 xrs s_src s 0 rppd w=2u l=0.5u
 xrpd2 pd_src pd2 0 rppd w=2u l=0.5u
 xpdctl2 pd2 s hold2 drv2 clamp2 vddh 0 astgate_pdctl
-xcore2 drv2 clamp2 sg2 vddh vddh 0 0 astgate_core
+xcore2 drv2 clamp2 0 sg2 vddh vddh 0 0 astgate_core
 xsw2 swd2 sg2 0 0 sg13_hv_nmos w=2000u l=0.45u ng=200
 xrl2 vsw_src swd2 0 rsil w=1u l=46.3u
 
 * core into the switch
 xrdrv drv_src drv 0 rppd w=2u l=0.5u
 xrclamp pd_src clamp 0 rppd w=2u l=0.5u
-xcore3 drv clamp sg vddh vddh 0 0 astgate_core
+xcore3 drv clamp 0 sg vddh vddh 0 0 astgate_core
 xsw3 swd3 sg 0 0 sg13_hv_nmos w=2000u l=0.45u ng=200
 xrl3 vsw_src swd3 0 rsil w=1u l=46.3u
 

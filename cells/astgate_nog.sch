@@ -48,77 +48,149 @@ N 0 830 240 830 {lab=NB}
 N 240 680 240 980 {lab=NB}
 N 240 680 680 680 {lab=NB}
 N 240 980 280 980 {lab=NB}
-N 180 1200 1430 1200 {lab=VDDH}
-N 180 1660 1420 1660 {lab=VSS}
+N 180 1200 720 1200 {lab=VDDH}
+N 180 1660 730 1660 {lab=VSS}
 N 320 1200 320 1250 {lab=VDDH}
 N 320 1250 320 1280 {lab=VDDH}
-N 320 1310 320 1450 {lab=ARMED}
-N 320 1480 320 1510 {lab=VSS}
-N 320 1510 320 1660 {lab=VSS}
-N 0 1380 240 1380 {lab=CLAMP}
-N 240 1280 240 1480 {lab=CLAMP}
-N 240 1280 280 1280 {lab=CLAMP}
-N 240 1480 280 1480 {lab=CLAMP}
-N 320 1380 940 1380 {lab=ARMED}
-N 940 1280 940 1580 {lab=ARMED}
-N 940 1280 1380 1280 {lab=ARMED}
-N 940 1580 980 1580 {lab=ARMED}
-N 1420 1200 1420 1250 {lab=VDDH}
-N 1420 1250 1420 1280 {lab=VDDH}
-N 1420 1310 1420 1370 {lab=CGM}
-N 1420 1400 1430 1400 {lab=VDDH}
-N 1430 1400 1430 1200 {lab=VDDH}
-N 1340 1400 1380 1400 {lab=PGHIN}
-N 1420 1430 1420 1480 {lab=CG}
-N 1020 1480 1420 1480 {lab=CG}
-N 1420 1480 1800 1480 {lab=CG}
-N 1020 1480 1020 1550 {lab=CG}
-N 1420 1480 1420 1550 {lab=CG}
-N 1020 1580 1020 1610 {lab=VSS}
-N 1020 1610 1020 1660 {lab=VSS}
-N 1420 1580 1420 1610 {lab=VSS}
-N 1420 1610 1420 1660 {lab=VSS}
-N 1340 1580 1380 1580 {lab=PGHIN}
-N 180 1800 1920 1800 {lab=VDDH}
-N 0 2260 1920 2260 {lab=VSS}
-N 320 1800 320 1850 {lab=VDDH}
-N 320 1850 320 1880 {lab=VDDH}
-N 320 1910 320 2050 {lab=NGOFF}
-N 320 2080 320 2110 {lab=VSS}
-N 320 2110 320 2260 {lab=VSS}
-N 240 1880 240 2080 {lab=NG}
-N 240 1880 280 1880 {lab=NG}
-N 240 2080 280 2080 {lab=NG}
-N 180 1980 240 1980 {lab=NG}
-N 320 1980 780 1980 {lab=NGOFF}
-N 1120 1800 1120 1850 {lab=VDDH}
-N 1120 1850 1120 1880 {lab=VDDH}
-N 1120 1910 1120 2050 {lab=PGON}
-N 1120 2080 1120 2110 {lab=VSS}
-N 1120 2110 1120 2260 {lab=VSS}
-N 1040 1880 1040 2080 {lab=PG}
-N 1040 1880 1080 1880 {lab=PG}
-N 1040 2080 1080 2080 {lab=PG}
-N 980 1980 1040 1980 {lab=PG}
-N 1120 1980 1580 1980 {lab=PGON}
-N 1920 1800 1920 1850 {lab=VDDH}
-N 1920 1850 1920 1880 {lab=VDDH}
-N 1920 1910 1920 2050 {lab=PGHIN}
-N 1920 2080 1920 2110 {lab=VSS}
-N 1920 2110 1920 2260 {lab=VSS}
-N 1840 1880 1840 2080 {lab=PG}
-N 1840 1880 1880 1880 {lab=PG}
-N 1840 2080 1880 2080 {lab=PG}
-N 1780 1980 1840 1980 {lab=PG}
-N 1920 1980 2380 1980 {lab=PGHIN}
+N 320 1310 320 1360 {lab=PGB}
+N 720 1200 720 1250 {lab=VDDH}
+N 720 1250 720 1280 {lab=VDDH}
+N 720 1310 720 1360 {lab=PGB}
+N 640 1280 680 1280 {lab=NGOFF}
+N 320 1360 720 1360 {lab=PGB}
+N 720 1360 720 1430 {lab=PGB}
+N 720 1360 1800 1360 {lab=PGB}
+N 720 1460 730 1460 {lab=VSS}
+N 730 1460 730 1660 {lab=VSS}
+N 640 1460 680 1460 {lab=NGOFF}
+N 720 1490 720 1550 {lab=PGMB}
+N 720 1580 720 1610 {lab=VSS}
+N 720 1610 720 1660 {lab=VSS}
+N 0 1430 240 1430 {lab=PAB}
+N 240 1280 240 1580 {lab=PAB}
+N 240 1280 280 1280 {lab=PAB}
+N 240 1580 680 1580 {lab=PAB}
+N 180 1800 730 1800 {lab=VDDH}
+N 180 2260 720 2260 {lab=VSS}
+N 720 1800 720 1850 {lab=VDDH}
+N 720 1850 720 1880 {lab=VDDH}
+N 720 1910 720 1970 {lab=NGMB}
+N 720 2000 730 2000 {lab=VDDH}
+N 730 2000 730 1800 {lab=VDDH}
+N 640 2000 680 2000 {lab=PGON}
+N 720 2030 720 2080 {lab=NGB}
+N 320 2080 720 2080 {lab=NGB}
+N 720 2080 1800 2080 {lab=NGB}
+N 320 2080 320 2150 {lab=NGB}
+N 720 2080 720 2150 {lab=NGB}
+N 320 2180 320 2210 {lab=VSS}
+N 320 2210 320 2260 {lab=VSS}
+N 720 2180 720 2210 {lab=VSS}
+N 720 2210 720 2260 {lab=VSS}
+N 640 2180 680 2180 {lab=PGON}
+N 0 2030 240 2030 {lab=NBB}
+N 240 1880 240 2180 {lab=NBB}
+N 240 1880 680 1880 {lab=NBB}
+N 240 2180 280 2180 {lab=NBB}
+N 180 2400 1430 2400 {lab=VDDH}
+N 180 2860 1420 2860 {lab=VSS}
+N 320 2400 320 2450 {lab=VDDH}
+N 320 2450 320 2480 {lab=VDDH}
+N 320 2510 320 2650 {lab=ARMED}
+N 320 2680 320 2710 {lab=VSS}
+N 320 2710 320 2860 {lab=VSS}
+N 0 2580 240 2580 {lab=CLAMP}
+N 240 2480 240 2680 {lab=CLAMP}
+N 240 2480 280 2480 {lab=CLAMP}
+N 240 2680 280 2680 {lab=CLAMP}
+N 320 2580 940 2580 {lab=ARMED}
+N 940 2480 940 2780 {lab=ARMED}
+N 940 2480 1380 2480 {lab=ARMED}
+N 940 2780 980 2780 {lab=ARMED}
+N 1420 2400 1420 2450 {lab=VDDH}
+N 1420 2450 1420 2480 {lab=VDDH}
+N 1420 2510 1420 2570 {lab=CGM}
+N 1420 2600 1430 2600 {lab=VDDH}
+N 1430 2600 1430 2400 {lab=VDDH}
+N 1340 2600 1380 2600 {lab=PGHIN}
+N 1420 2630 1420 2680 {lab=CG}
+N 1020 2680 1420 2680 {lab=CG}
+N 1420 2680 1800 2680 {lab=CG}
+N 1020 2680 1020 2750 {lab=CG}
+N 1420 2680 1420 2750 {lab=CG}
+N 1020 2780 1020 2810 {lab=VSS}
+N 1020 2810 1020 2860 {lab=VSS}
+N 1420 2780 1420 2810 {lab=VSS}
+N 1420 2810 1420 2860 {lab=VSS}
+N 1340 2780 1380 2780 {lab=PGHIN}
+N 180 3000 2320 3000 {lab=VDDH}
+N 0 3460 2330 3460 {lab=VSS}
+N 320 3000 320 3050 {lab=VDDH}
+N 320 3050 320 3080 {lab=VDDH}
+N 320 3110 320 3170 {lab=NGOFFM}
+N 320 3200 330 3200 {lab=VDDH}
+N 330 3200 330 3000 {lab=VDDH}
+N 320 3230 320 3280 {lab=NGOFF}
+N 320 3280 720 3280 {lab=NGOFF}
+N 720 3280 780 3280 {lab=NGOFF}
+N 320 3280 320 3350 {lab=NGOFF}
+N 720 3280 720 3350 {lab=NGOFF}
+N 320 3380 320 3410 {lab=VSS}
+N 320 3410 320 3460 {lab=VSS}
+N 720 3380 720 3410 {lab=VSS}
+N 720 3410 720 3460 {lab=VSS}
+N 240 3080 280 3080 {lab=NG}
+N 240 3200 280 3200 {lab=NGB}
+N 240 3380 280 3380 {lab=NG}
+N 640 3380 680 3380 {lab=NGB}
+N 1120 3000 1120 3050 {lab=VDDH}
+N 1120 3050 1120 3080 {lab=VDDH}
+N 1520 3000 1520 3050 {lab=VDDH}
+N 1520 3050 1520 3080 {lab=VDDH}
+N 1120 3110 1120 3180 {lab=PGON}
+N 1520 3110 1520 3180 {lab=PGON}
+N 1120 3180 1520 3180 {lab=PGON}
+N 1520 3180 1640 3180 {lab=PGON}
+N 1520 3180 1520 3230 {lab=PGON}
+N 1520 3260 1530 3260 {lab=VSS}
+N 1530 3260 1530 3460 {lab=VSS}
+N 1520 3290 1520 3350 {lab=PGONM}
+N 1520 3380 1520 3410 {lab=VSS}
+N 1520 3410 1520 3460 {lab=VSS}
+N 1040 3080 1080 3080 {lab=PG}
+N 1440 3080 1480 3080 {lab=PGB}
+N 1440 3260 1480 3260 {lab=PG}
+N 1440 3380 1480 3380 {lab=PGB}
+N 1920 3000 1920 3050 {lab=VDDH}
+N 1920 3050 1920 3080 {lab=VDDH}
+N 2320 3000 2320 3050 {lab=VDDH}
+N 2320 3050 2320 3080 {lab=VDDH}
+N 1920 3110 1920 3180 {lab=PGHIN}
+N 2320 3110 2320 3180 {lab=PGHIN}
+N 1920 3180 2320 3180 {lab=PGHIN}
+N 2320 3180 2440 3180 {lab=PGHIN}
+N 2320 3180 2320 3230 {lab=PGHIN}
+N 2320 3260 2330 3260 {lab=VSS}
+N 2330 3260 2330 3460 {lab=VSS}
+N 2320 3290 2320 3350 {lab=PGHM}
+N 2320 3380 2320 3410 {lab=VSS}
+N 2320 3410 2320 3460 {lab=VSS}
+N 1840 3080 1880 3080 {lab=PG}
+N 2240 3080 2280 3080 {lab=PGB}
+N 2240 3260 2280 3260 {lab=PG}
+N 2240 3380 2280 3380 {lab=PGB}
 C {ipin.sym} 0 230 0 0 {name=p1 lab=PA}
 C {ipin.sym} 0 830 0 0 {name=p2 lab=NB}
-C {ipin.sym} 0 1380 0 0 {name=p3 lab=CLAMP}
-C {opin.sym} 1800 160 0 0 {name=p4 lab=PG}
-C {opin.sym} 1800 880 0 0 {name=p5 lab=NG}
-C {opin.sym} 1800 1480 0 0 {name=p6 lab=CG}
-C {iopin.sym} 0 0 0 1 {name=p7 lab=VDDH}
-C {iopin.sym} 0 2260 0 1 {name=p8 lab=VSS}
+C {ipin.sym} 0 1430 0 0 {name=p3 lab=PAB}
+C {ipin.sym} 0 2030 0 0 {name=p4 lab=NBB}
+C {ipin.sym} 0 2580 0 0 {name=p5 lab=CLAMP}
+C {opin.sym} 1800 160 0 0 {name=p6 lab=PG}
+C {opin.sym} 1800 880 0 0 {name=p7 lab=NG}
+C {opin.sym} 1800 1360 0 0 {name=p8 lab=PGB}
+C {opin.sym} 1800 2080 0 0 {name=p9 lab=NGB}
+C {opin.sym} 1800 2680 0 0 {name=p10 lab=CG}
+C {iopin.sym} 0 0 0 1 {name=p11 lab=VDDH}
+C {iopin.sym} 0 3460 0 1 {name=p12 lab=VSS}
 C {lab_pin.sym} 180 460 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 640 80 0 0 {name=l2 lab=NGOFF}
 C {lab_pin.sym} 640 260 0 0 {name=l3 lab=NGOFF}
@@ -130,54 +202,104 @@ C {lab_pin.sym} 640 980 0 0 {name=l8 lab=PGON}
 C {lab_wire.sym} 720 740 0 1 {name=l9 lab=NGM}
 C {lab_pin.sym} 180 1200 0 0 {name=l10 lab=VDDH}
 C {lab_pin.sym} 180 1660 0 0 {name=l11 lab=VSS}
-C {lab_wire.sym} 600 1380 0 0 {name=l12 lab=ARMED}
-C {lab_pin.sym} 1340 1400 0 0 {name=l13 lab=PGHIN}
-C {lab_pin.sym} 1340 1580 0 0 {name=l14 lab=PGHIN}
-C {lab_wire.sym} 1420 1340 0 1 {name=l15 lab=CGM}
-C {lab_pin.sym} 180 1800 0 0 {name=l16 lab=VDDH}
-C {lab_pin.sym} 180 1980 0 0 {name=l17 lab=NG}
-C {lab_pin.sym} 780 1980 0 1 {name=l18 lab=NGOFF}
-C {lab_pin.sym} 980 1980 0 0 {name=l19 lab=PG}
-C {lab_pin.sym} 1580 1980 0 1 {name=l20 lab=PGON}
-C {lab_pin.sym} 1780 1980 0 0 {name=l21 lab=PG}
-C {lab_pin.sym} 2380 1980 0 1 {name=l22 lab=PGHIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 80 0 0 {name=M1 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {40u/0.4u ng=4, fast unconditional pg turn off} 400 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 1280 0 0 {name=l12 lab=NGOFF}
+C {lab_pin.sym} 640 1460 0 0 {name=l13 lab=NGOFF}
+C {lab_wire.sym} 720 1520 0 1 {name=l14 lab=PGMB}
+C {lab_pin.sym} 180 1800 0 0 {name=l15 lab=VDDH}
+C {lab_pin.sym} 180 2260 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 640 2000 0 0 {name=l17 lab=PGON}
+C {lab_pin.sym} 640 2180 0 0 {name=l18 lab=PGON}
+C {lab_wire.sym} 720 1940 0 1 {name=l19 lab=NGMB}
+C {lab_pin.sym} 180 2400 0 0 {name=l20 lab=VDDH}
+C {lab_pin.sym} 180 2860 0 0 {name=l21 lab=VSS}
+C {lab_wire.sym} 600 2580 0 0 {name=l22 lab=ARMED}
+C {lab_pin.sym} 1340 2600 0 0 {name=l23 lab=PGHIN}
+C {lab_pin.sym} 1340 2780 0 0 {name=l24 lab=PGHIN}
+C {lab_wire.sym} 1420 2540 0 1 {name=l25 lab=CGM}
+C {lab_pin.sym} 180 3000 0 0 {name=l26 lab=VDDH}
+C {lab_pin.sym} 240 3080 0 0 {name=l27 lab=NG}
+C {lab_pin.sym} 240 3200 0 0 {name=l28 lab=NGB}
+C {lab_pin.sym} 240 3380 0 0 {name=l29 lab=NG}
+C {lab_pin.sym} 640 3380 0 0 {name=l30 lab=NGB}
+C {lab_wire.sym} 320 3140 0 1 {name=l31 lab=NGOFFM}
+C {lab_pin.sym} 780 3280 0 1 {name=l32 lab=NGOFF}
+C {lab_pin.sym} 1040 3080 0 0 {name=l33 lab=PG}
+C {lab_pin.sym} 1440 3080 0 0 {name=l34 lab=PGB}
+C {lab_pin.sym} 1440 3260 0 0 {name=l35 lab=PG}
+C {lab_pin.sym} 1440 3380 0 0 {name=l36 lab=PGB}
+C {lab_wire.sym} 1520 3320 0 1 {name=l37 lab=PGONM}
+C {lab_pin.sym} 1640 3180 0 1 {name=l38 lab=PGON}
+C {lab_pin.sym} 1840 3080 0 0 {name=l39 lab=PG}
+C {lab_pin.sym} 2240 3080 0 0 {name=l40 lab=PGB}
+C {lab_pin.sym} 2240 3260 0 0 {name=l41 lab=PG}
+C {lab_pin.sym} 2240 3380 0 0 {name=l42 lab=PGB}
+C {lab_wire.sym} 2320 3320 0 1 {name=l43 lab=PGHM}
+C {lab_pin.sym} 2440 3180 0 1 {name=l44 lab=PGHIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 80 0 0 {name=M1 l=0.4u w=13u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {13u/0.4u ng=2, fast unconditional pg turn off} 400 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 80 0 0 {name=M2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2u/0.4u ng=1, completes the nand, off fast path} 800 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 260 0 0 {name=M3 l=0.45u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {50u/0.45u ng=5, late input sits next to pg} 800 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 380 0 0 {name=M4 l=0.45u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {50u/0.45u ng=5, series pair pulls pg low} 800 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 680 0 0 {name=M5 l=0.4u w=70u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {70u/0.4u ng=7, series pair lifts ng} 800 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=M6 l=0.4u w=70u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {70u/0.4u ng=7, late input sits next to ng} 800 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 980 0 0 {name=M7 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {16u/0.45u ng=2, fast unconditional ng turn off} 400 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 260 0 0 {name=M3 l=0.45u w=17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {17u/0.45u ng=2, late input sits next to pg} 800 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 380 0 0 {name=M4 l=0.45u w=17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {17u/0.45u ng=2, a third of the full stack for 90u} 800 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 680 0 0 {name=M5 l=0.4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {24u/0.4u ng=3, a third of the full stack for 50u} 800 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=M6 l=0.4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {24u/0.4u ng=3, late input sits next to ng} 800 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 980 0 0 {name=M7 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5u/0.45u ng=1, fast unconditional ng turn off} 400 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 980 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {2u/0.45u ng=1, completes the nor, off fast path} 800 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1880 0 0 {name=M9 l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {20u/0.4u ng=2, high trip releases pg early} 400 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 2080 0 0 {name=M10 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1.5u/0.45u ng=1, weak pull down raises trip point} 400 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1880 0 0 {name=M11 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1.5u/0.4u ng=1, weak pull up lowers trip point} 1200 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2080 0 0 {name=M12 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {16u/0.45u ng=2, low trip releases ng early} 1200 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1280 0 0 {name=M13 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2u/0.4u ng=1, clamp path is not timing critical} 400 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1480 0 0 {name=M14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1u/0.45u ng=1, clamp path is not timing critical} 400 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1280 0 0 {name=M15 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {6u/0.4u ng=1, series pair charges clamp gate} 1500 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1400 0 0 {name=M16 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {6u/0.4u ng=1, series pair charges clamp gate} 1500 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1580 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2u/0.45u ng=1, quick clamp release on arming} 1100 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1580 0 0 {name=M18 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2u/0.45u ng=1, drops clamp as pg falls} 1500 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1880 0 0 {name=M19 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {6u/0.4u ng=1, strong pull up raises trip point} 2000 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2080 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1u/0.45u ng=1, trips only once pmos is off} 2000 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1280 0 0 {name=M21 l=0.4u w=27u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {27u/0.4u ng=3, fast unconditional pgb turn off} 400 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=M22 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2u/0.4u ng=1, completes the nand, off fast path} 800 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1460 0 0 {name=M23 l=0.45u w=33u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {33u/0.45u ng=4, late input sits next to pgb} 800 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1580 0 0 {name=M24 l=0.45u w=33u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {33u/0.45u ng=4, two thirds of the stack for 210u} 800 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1880 0 0 {name=M25 l=0.4u w=47u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {47u/0.4u ng=5, two thirds of the stack for 100u} 800 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 2000 0 0 {name=M26 l=0.4u w=47u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {47u/0.4u ng=5, late input sits next to ngb} 800 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2180 0 0 {name=M27 l=0.45u w=11u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {11u/0.45u ng=2, fast unconditional ngb turn off} 400 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2180 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2u/0.45u ng=1, completes the nor, off fast path} 800 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2480 0 0 {name=M13 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2u/0.4u ng=1, clamp path is not timing critical} 400 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2680 0 0 {name=M14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1u/0.45u ng=1, clamp path is not timing critical} 400 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2480 0 0 {name=M15 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6u/0.4u ng=1, series pair charges clamp gate} 1500 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2600 0 0 {name=M16 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6u/0.4u ng=1, series pair charges clamp gate} 1500 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2780 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2u/0.45u ng=1, quick clamp release on arming} 1100 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2780 0 0 {name=M18 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2u/0.45u ng=1, drops clamp as a pg falls} 1500 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 3080 0 0 {name=M9 l=0.4u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {30u/0.4u ng=3, high trip, series pair for two ng} 400 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 3200 0 0 {name=M29 l=0.4u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {30u/0.4u ng=3, high trip, series pair for two ng} 400 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3380 0 0 {name=M10 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.5u/0.45u ng=1, weak pull down raises trip point} 400 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 3380 0 0 {name=M30 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.5u/0.45u ng=1, weak pull down raises trip point} 800 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3080 0 0 {name=M11 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1.5u/0.4u ng=1, weak pull up lowers trip point} 1150 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3080 0 0 {name=M31 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1.5u/0.4u ng=1, weak pull up lowers trip point} 1550 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3260 0 0 {name=M12 l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {24u/0.45u ng=3, low trip, series pair for two pg} 1560 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3380 0 0 {name=M32 l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {24u/0.45u ng=3, low trip, series pair for two pg} 1560 3400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 3080 0 0 {name=M19 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6u/0.4u ng=1, strong pull up raises trip point} 1950 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 3080 0 0 {name=M33 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6u/0.4u ng=1, strong pull up raises trip point} 2350 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 3260 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2u/0.45u ng=1, trips only once both pmos are off} 2360 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 3380 0 0 {name=M34 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2u/0.45u ng=1, trips only once both pmos are off} 2360 3400 0 0 0.2 0.2 {}

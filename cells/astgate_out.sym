@@ -7,30 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -80 60 -80 {}
-L 4 -60 80 60 80 {}
-L 4 -60 -80 -60 80 {}
-L 4 60 -80 60 80 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=PG dir=in}
+L 4 -60 -120 60 -120 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -120 -60 120 {}
+L 4 60 -120 60 120 {}
+B 5 -82.5 -102.5 -77.5 -97.5 {name=PG dir=in}
+L 4 -80 -100 -60 -100 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=NG dir=in}
 L 4 -80 -60 -60 -60 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=NG dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=PGB dir=in}
 L 4 -80 -20 -60 -20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=CG dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=NGB dir=in}
 L 4 -80 20 -60 20 {}
-B 5 77.5 -62.5 82.5 -57.5 {name=SG dir=out}
+B 5 -82.5 57.5 -77.5 62.5 {name=CG dir=in}
+L 4 -80 60 -60 60 {}
+B 5 77.5 -102.5 82.5 -97.5 {name=SG dir=out}
+L 4 80 -100 60 -100 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=VDDO dir=inout}
 L 4 80 -60 60 -60 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=VDDO dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=VSSO dir=inout}
 L 4 80 -20 60 -20 {}
-B 5 77.5 17.5 82.5 22.5 {name=VSSO dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
 L 4 80 20 60 20 {}
-B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
-L 4 80 60 60 60 {}
 T {@symname} 0 -6 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -100 0 0 0.2 0.2 {hcenter=true}
-T {PG} -55 -66 0 0 0.15 0.15 {}
-T {NG} -55 -26 0 0 0.15 0.15 {}
-T {CG} -55 14 0 0 0.15 0.15 {}
-T {SG} 55 -66 0 1 0.15 0.15 {}
-T {VDDO} 55 -26 0 1 0.15 0.15 {}
-T {VSSO} 55 14 0 1 0.15 0.15 {}
-T {VSS} 55 54 0 1 0.15 0.15 {}
+T {@name} 0 -140 0 0 0.2 0.2 {hcenter=true}
+T {PG} -55 -106 0 0 0.15 0.15 {}
+T {NG} -55 -66 0 0 0.15 0.15 {}
+T {PGB} -55 -26 0 0 0.15 0.15 {}
+T {NGB} -55 14 0 0 0.15 0.15 {}
+T {CG} -55 54 0 0 0.15 0.15 {}
+T {SG} 55 -106 0 1 0.15 0.15 {}
+T {VDDO} 55 -66 0 1 0.15 0.15 {}
+T {VSSO} 55 -26 0 1 0.15 0.15 {}
+T {VSS} 55 14 0 1 0.15 0.15 {}
