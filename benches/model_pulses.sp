@@ -34,11 +34,17 @@ xcore3 drv clamp 0 sg vddh vddh 0 0 astgate_core
 xsw3 swd3 sg 0 0 sg13_hv_nmos w=2000u l=0.45u ng=200
 xrl3 vsw_src swd3 0 rsil w=1u l=46.3u
 
+* the same core with SLOW high
+xrslow vddh slow4 0 rppd w=2u l=0.5u
+xcore4 drv clamp slow4 sg4 vddh vddh 0 0 astgate_core
+xsw4 swd4 sg4 0 0 sg13_hv_nmos w=2000u l=0.45u ng=200
+xrl4 vsw_src swd4 0 rsil w=1u l=46.3u
+
 .tran 5p {stop} 0 50p
 
 .control
 set num_threads=1
-save v(vddh) v(in) v(s1) v(s) v(drv2) v(drv) v(sg)
+save v(vddh) v(in) v(s1) v(s) v(drv2) v(drv) v(sg) v(sg4)
 run
 let vddh = v(vddh)
 let in1 = v(in)
@@ -47,9 +53,11 @@ let in2 = v(s)
 let out2 = v(drv2)
 let in3 = v(drv)
 let out3 = v(sg)
+let in4 = v(drv)
+let out4 = v(sg4)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata model_pulses.dat vddh in1 out1 in2 out2 in3 out3
+wrdata model_pulses.dat vddh in1 out1 in2 out2 in3 out3 in4 out4
 .endc
 .end

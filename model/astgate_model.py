@@ -6,6 +6,8 @@ import numpy as np
 
 EDGES = ("rise", "fall")
 STAGES = ("schmitt", "pdctl", "core")
+# the core's fitted parameters in each mode: SLOW low drives both output segments, SLOW high segment A alone
+MODES = {"full": "core", "slow": "core_slow"}
 BOLTZMANN = 1.380649e-23
 HYSTERESIS = 0.05
 
@@ -122,12 +124,16 @@ def input_crossing(level, vdd, edge, resistance, capacitance):
 class Model:
     """The driver at one corner, from the parameters that the model bench writes."""
 
-    def __init__(self, params):
+    def __init__(self, params, mode="full"):
+        if mode not in MODES:
+            raise ModelError(f"mode {mode!r} is neither full nor slow")
+        self.mode = mode
         try:
             self.vdd = float(params["vdd"])
             self.law = params["law"]
             self.input = params["input"]
-            self.stages = {name: params["stages"][name] for name in STAGES}
+            fitted = {**params["stages"], "core": params["stages"][MODES[mode]]}
+            self.stages = {name: fitted[name] for name in STAGES}
             self.vpx = float(params.get("vpx", 0.0))
             self.noise = params.get("noise", {})
         except (KeyError, TypeError, ValueError) as error:

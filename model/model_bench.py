@@ -30,12 +30,14 @@ SETTLED = 15e-9
 LONGEST_DELAY = 4e-9
 DRIVER_SETTLED = 20e-9
 NOISE_LOW = 1e6
-PULSE_WIDTHS = (0.1e-9, 0.2e-9, 0.3e-9, 0.45e-9, 0.65e-9, 0.9e-9, 1.2e-9, 1.6e-9)
-PULSE_SLOT = 5e-9
+PULSE_WIDTHS = (0.1e-9, 0.2e-9, 0.3e-9, 0.45e-9, 0.65e-9, 0.9e-9, 1.2e-9, 1.6e-9, 2.1e-9, 2.7e-9)
+PULSE_SLOT = 6e-9
 PULSE_START = 10e-9
 # pulse sources of model_pulses.sp: stage, source, node and edge (0 to 100 %)
 PULSE_SOURCES = (("schmitt", "vin", "in_src", 0.25e-9), ("pdctl", "vs", "s_src", 0.1e-9),
                  ("core", "vdrv", "drv_src", 0.1e-9))
+# its copies in column order, the core's second copy with SLOW high on the same DRV train
+PULSE_COPIES = (("schmitt", 0.25e-9), ("pdctl", 0.1e-9), ("core", 0.1e-9), ("core_slow", 0.1e-9))
 RESISTOR_NOISE = (0.8, 1.25)
 
 
@@ -165,11 +167,12 @@ def limit(widths, fractions, states, state, level):
 
 def pulse_limits(path, vdd):
     """Per stage and level, the longest pulse lost and the shortest passed whole."""
-    wave = measure.read_waveform(path, ["time", "vddh", "in1", "out1", "in2", "out2", "in3", "out3"])
+    columns = [f"{kind}{copy}" for copy in range(1, len(PULSE_COPIES) + 1) for kind in ("in", "out")]
+    wave = measure.read_waveform(path, ["time", "vddh"] + columns)
     time = wave["time"]
     widths = np.array(PULSE_WIDTHS)
     result = {}
-    for copy, (stage, _, _, edge) in enumerate(PULSE_SOURCES, 1):
+    for copy, (stage, edge) in enumerate(PULSE_COPIES, 1):
         _, starts, _ = pulse_train(edge, vdd)
         result[stage] = {}
         for level in ("high", "low"):
@@ -242,11 +245,11 @@ def noise_figures(folder, log, vdd, temperature, band_high):
 
 # whole driver
 
-def driver_delays(path, vdd):
-    wave = measure.read_waveform(path, ["time", "vddh", "in", "sg"])
+def driver_delays(path, vdd, pin="in", gate="sg"):
+    wave = measure.read_waveform(path, ["time", "vddh", pin, gate])
     time = wave["time"]
-    stimulus = dict(zip(astgate_model.EDGES, edges.crossings(time, wave["in"], vdd / 2)))
-    response = dict(zip(astgate_model.EDGES, edges.crossings(time, wave["sg"], vdd / 2)))
+    stimulus = dict(zip(astgate_model.EDGES, edges.crossings(time, wave[pin], vdd / 2)))
+    response = dict(zip(astgate_model.EDGES, edges.crossings(time, wave[gate], vdd / 2)))
     result = {}
     for direction in astgate_model.EDGES:
         starts = stimulus[direction][stimulus[direction] > DRIVER_SETTLED]
@@ -297,8 +300,10 @@ def bench():
     run("model_schmitt", folder, header, netlist, ["model_schmitt.dat"])
     stages = {"schmitt": fit_stages(stage_figures(folder / "model_schmitt.dat", vdd, thresholds))}
     capacitance = input_capacitance(folder / "model_schmitt.dat", vdd)
-    for name in ("pdctl", "core"):
-        run(f"model_{name}", folder, header, netlist, [f"model_{name}.dat"])
+    run("model_pdctl", folder, header, netlist, ["model_pdctl.dat"])
+    stages["pdctl"] = fit_stages(stage_figures(folder / "model_pdctl.dat", vdd))
+    run("model_core", folder, header, netlist, ["model_core.dat", "model_core_slow.dat"])
+    for name in astgate_model.MODES.values():
         stages[name] = fit_stages(stage_figures(folder / f"model_{name}.dat", vdd))
     (folder / "model_pulse_sources.spice").write_text(pulse_sources(vdd))
     run("model_pulses", folder, header, netlist, ["model_pulses.dat"])
@@ -319,30 +324,40 @@ def bench():
     log = run("model_noise", folder, header, netlist,
               ["model_noise_resistor.dat", "model_noise_rise.dat", "model_noise_fall.dat"])
     params["noise"] = noise_figures(folder, log, vdd, temperature, band_high)
-    model = astgate_model.Model(params)
+    models = {mode: astgate_model.Model(params, mode) for mode in astgate_model.MODES}
 
-    # the whole driver, which no fit above has seen
+    # the whole driver in both modes, which no fit above has seen
     run("model_driver", folder, header, netlist, ["model_driver.dat"])
-    measured = driver_delays(folder / "model_driver.dat", vdd)
-    predicted = model.tpd()
-    worst_edge, error = edges.worst_error(predicted, measured)
+    measured = {"full": driver_delays(folder / "model_driver.dat", vdd),
+                "slow": driver_delays(folder / "model_driver.dat", vdd, "in_slow", "sg_slow")}
 
-    params["results"] = {"tpd_model": predicted, "tpd_sim": measured, "worst_edge": worst_edge,
-                         "tpd_error_pct": error, "jitter_estimate": model.jitter_estimate(),
-                         "shortest_pulse": {level: model.shortest_pulse(level) for level in ("high", "low")}}
+    params["results"] = {}
+    for mode, model in models.items():
+        predicted = model.tpd()
+        worst_edge, error = edges.worst_error(predicted, measured[mode])
+        params["results"][mode] = {
+            "tpd_model": predicted, "tpd_sim": measured[mode], "worst_edge": worst_edge, "tpd_error_pct": error,
+            "jitter_estimate": model.jitter_estimate(),
+            "shortest_pulse": {level: model.shortest_pulse(level) for level in ("high", "low")}}
     (folder / PARAMS).write_text(json.dumps(params, indent=1) + "\n")
-    for name, value in figures(model, measured).items():
+    for name, value in figures(models, measured).items():
         print(f"{name} = {value:.6g}")
 
 
-def figures(model, measured):
-    predicted = model.tpd()
-    _, error = edges.worst_error(predicted, measured)
+def figures(models, measured):
+    """The error is the worst edge of both modes; the delays, distortion and shortest pulses are the
+    full mode's, with the slow mode's delays beside them."""
+    model, slow = models["full"], models["slow"]
+    predicted, predicted_slow = model.tpd(), slow.tpd()
+    error = max(edges.worst_error(predicted, measured["full"])[1],
+                edges.worst_error(predicted_slow, measured["slow"])[1])
     law = astgate_model.law_figures(model.law)
     found = {
         "tpd_error_pct": error,
         "model_tpd_rise_ns": predicted["rise"] * 1e9, "model_tpd_fall_ns": predicted["fall"] * 1e9,
-        "sim_tpd_rise_ns": measured["rise"] * 1e9, "sim_tpd_fall_ns": measured["fall"] * 1e9,
+        "sim_tpd_rise_ns": measured["full"]["rise"] * 1e9, "sim_tpd_fall_ns": measured["full"]["fall"] * 1e9,
+        "model_slow_tpd_rise_ns": predicted_slow["rise"] * 1e9, "model_slow_tpd_fall_ns": predicted_slow["fall"] * 1e9,
+        "sim_slow_tpd_rise_ns": measured["slow"]["rise"] * 1e9, "sim_slow_tpd_fall_ns": measured["slow"]["fall"] * 1e9,
         "model_dcd_ps": model.duty_cycle_distortion() * 1e12,
         "model_min_pulse_high_ns": model.shortest_pulse("high") * 1e9,
         "model_min_pulse_low_ns": model.shortest_pulse("low") * 1e9,

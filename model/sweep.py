@@ -63,12 +63,15 @@ def sweep(model, duties=DUTIES, cycles=CYCLES, seed=SEED):
     return rows
 
 
+MODE_NAMES = {"full": "full mode (SLOW low)", "slow": "slow mode (SLOW high)"}
+
+
 def record(model, params, rows, cycles, seed):
     sigma = model.jitter_estimate()
     shortest = {level: model.shortest_pulse(level) for level in ("high", "low")}
     lines = [
         f"astgate_driver model sweep at {params['corner']} ({params['vdd']:g} V, {params['temp']:g} C), "
-        f"parameters of commit {params.get('commit', 'unknown')}",
+        f"{MODE_NAMES[model.mode]}, parameters of commit {params.get('commit', 'unknown')}",
         f"PWM {1 / PERIOD / 1e6:g} MHz, VPX {params.get('vpx', 0.0):g} V, {cycles} cycles per duty, seeds {seed} "
         f"to {seed + len(rows) - 1}",
         f"model delays: rise {model.tpd()['rise'] * 1e9:.4f} ns, fall {model.tpd()['fall'] * 1e9:.4f} ns, "
@@ -89,40 +92,42 @@ def record(model, params, rows, cycles, seed):
     return "\n".join(lines) + "\n"
 
 
-def plot(model, params, rows, path, cycles):
+def plot(results, params, path, cycles):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    duty_in = np.array([row["duty_in"] for row in rows]) * 100
-    duty_out = np.array([row["duty_out"] for row in rows]) * 100
-    shortest = {level: model.shortest_pulse(level) / PERIOD * 100 for level in ("high", "low")}
-
     figure, (transfer, distortion) = plt.subplots(2, 1, sharex=True, figsize=(7, 6), dpi=90,
                                                   gridspec_kw={"height_ratios": [2, 1]})
     transfer.plot([0, 100], [0, 100], color="lightgray", label="duty out = duty in")
-    transfer.plot(duty_in, duty_out, "o-", color="tab:blue", label="model")
-    for value, label in ((shortest["high"], "shortest high pulse"), (100 - shortest["low"], "shortest low pulse")):
-        for axis in (transfer, distortion):
-            axis.axvline(value, color="tab:red", linestyle="--", linewidth=1)
-        transfer.text(value, 50, f" {label}", color="tab:red", rotation=90, va="center", fontsize=8)
+    span = 0.1
+    for (mode, (model, rows)), color, style in zip(results.items(), ("tab:blue", "tab:orange"), ("--", ":")):
+        duty_in = np.array([row["duty_in"] for row in rows]) * 100
+        duty_out = np.array([row["duty_out"] for row in rows]) * 100
+        shortest = {level: model.shortest_pulse(level) / PERIOD * 100 for level in ("high", "low")}
+        transfer.plot(duty_in, duty_out, "o-", color=color, label=f"model, {MODE_NAMES[mode]}")
+        for value, label in ((shortest["high"], "shortest high pulse"), (100 - shortest["low"], "shortest low pulse")):
+            for axis in (transfer, distortion):
+                axis.axvline(value, color=color, linestyle=style, linewidth=1)
+            transfer.text(value, 50, f" {label}, {mode}", color=color, rotation=90, va="center", fontsize=8)
+
+        # the axis keeps zero in view, so that jitter of a few ppm does not pass for a trend
+        shift = duty_out - duty_in
+        span = max(span, 2 * float(np.max(np.abs(shift))))
+        distortion.plot(duty_in, shift, "o-", color=color)
     transfer.set_ylabel("duty at SG (%)")
     transfer.legend(loc="upper left", fontsize=8)
     transfer.set_title(f"astgate_driver model at {params['corner']}, commit {params.get('commit', 'unknown')}: "
                        f"100 MHz, {cycles} cycles per duty", fontsize=10)
 
-    # the axis keeps zero in view, so that jitter of a few ppm does not pass for a trend
-    shift = duty_out - duty_in
-    span = max(0.1, 2 * float(np.max(np.abs(shift))))
-    distortion.plot(duty_in, shift, "o-", color="tab:green")
     distortion.axhline(0, color="lightgray")
     distortion.set_ylim(-span, span)
     distortion.set_xlabel("duty at IN (%)")
     distortion.set_ylabel("distortion (% points)")
     distortion.set_xlim(0, 100)
-    lost = sum(row["lost"] for row in rows)
-    cut = sum(row["cut"] for row in rows)
+    lost = sum(row["lost"] for _, rows in results.values() for row in rows)
+    cut = sum(row["cut"] for _, rows in results.values() for row in rows)
     distortion.text(0.02, 0.1, f"pulses lost {lost}, cut {cut}; jitter drawn from the .noise estimate",
                     transform=distortion.transAxes, fontsize=8, va="bottom")
     figure.tight_layout()
@@ -143,9 +148,11 @@ def main(argv=None):
 
     try:
         params = json.loads(Path(args.params).read_text())
-        model = astgate_model.Model(params)
-        rows = sweep(model, cycles=args.cycles, seed=args.seed)
-        text = record(model, params, rows, args.cycles, args.seed)
+        results = {}
+        for mode in astgate_model.MODES:
+            model = astgate_model.Model(params, mode)
+            results[mode] = model, sweep(model, cycles=args.cycles, seed=args.seed)
+        text = "\n".join(record(model, params, rows, args.cycles, args.seed) for model, rows in results.values())
     except OSError as error:
         print(f"sweep: can't read {args.params}: {error.strerror}", file=sys.stderr)
         return 2
@@ -158,7 +165,7 @@ def main(argv=None):
         Path(args.record).parent.mkdir(parents=True, exist_ok=True)
         Path(args.record).write_text(text)
     if args.plot:
-        plot(model, params, rows, args.plot, args.cycles)
+        plot(results, params, args.plot, args.cycles)
     return 0
 
 

@@ -266,7 +266,7 @@ def test_stage_figures_of_known_delays(tmp_path):
 
 def test_pulse_limits_of_known_peaks(tmp_path):
     columns = {}
-    for copy, (_, _, _, edge) in enumerate(model_bench.PULSE_SOURCES, 1):
+    for copy, (_, edge) in enumerate(model_bench.PULSE_COPIES, 1):
         points, starts, stop = model_bench.pulse_train(edge, VDD)
         time = np.arange(0, stop, 5 * PS)
         columns.update(time=time, vddh=np.full(len(time), VDD))
@@ -282,7 +282,8 @@ def test_pulse_limits_of_known_peaks(tmp_path):
     write_table(path, columns)
 
     found = model_bench.pulse_limits(path, VDD)
-    for stage in ("schmitt", "pdctl", "core"):
+    assert sorted(found) == sorted(stage for stage, _ in model_bench.PULSE_COPIES)
+    for stage in ("schmitt", "pdctl", "core", "core_slow"):
         for level in ("high", "low"):
             # peak 0.5 + (w - 0.5 ns) / 0.8 ns: 10 % at 0.18 ns, 90 % at 0.82 ns
             assert found[stage][level]["lost"] == pytest.approx(0.18 * NS, abs=1e-3 * NS)

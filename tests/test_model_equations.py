@@ -40,6 +40,8 @@ PARAMS = {
                   "pulse": {"high": limits(0.05 * NS, 0.1 * NS), "low": limits(0.05 * NS, 0.2 * NS)}},
         "core": {"rise": stage_fit(0.8 * NS, 0.3 * NS), "fall": stage_fit(0.7 * NS, 0.25 * NS),
                  "pulse": {"high": limits(0.45 * NS, 0.7 * NS), "low": limits(0.35 * NS, 0.6 * NS)}},
+        "core_slow": {"rise": stage_fit(1.2 * NS, 0.9 * NS), "fall": stage_fit(0.9 * NS, 0.6 * NS),
+                      "pulse": {"high": limits(0.5 * NS, 1.1 * NS), "low": limits(0.4 * NS, 0.9 * NS)}},
     },
     "noise": {"band_hz": [1e6, 1e9], "noise_rise_v": 1e-3, "noise_fall_v": 0.5e-3},
 }
@@ -227,22 +229,53 @@ def test_law_check_catches_a_weak_branch(tmp_path, capsys):
 
 # figures of the bench
 
+def both_modes(params):
+    return {mode: astgate_model.Model(params, mode) for mode in astgate_model.MODES}
+
+
 def test_bench_figures_keep_their_edges():
-    model = astgate_model.Model(PARAMS)
-    delay = model.tpd()
-    measured = {"rise": delay["rise"] * 1.05, "fall": delay["fall"]}
-    found = model_bench.figures(model, measured)
+    models = both_modes(PARAMS)
+    delay, slow = models["full"].tpd(), models["slow"].tpd()
+    measured = {"full": {"rise": delay["rise"] * 1.05, "fall": delay["fall"]}, "slow": dict(slow)}
+    found = model_bench.figures(models, measured)
     assert found["model_tpd_rise_ns"] == pytest.approx(delay["rise"] * 1e9)
     assert found["sim_tpd_rise_ns"] == pytest.approx(delay["rise"] * 1.05e9)
     assert found["sim_tpd_fall_ns"] == pytest.approx(delay["fall"] * 1e9)
+    assert found["model_slow_tpd_rise_ns"] == pytest.approx(slow["rise"] * 1e9)
+    assert found["sim_slow_tpd_fall_ns"] == pytest.approx(slow["fall"] * 1e9)
     assert found["tpd_error_pct"] == pytest.approx(100 * (1 - 1 / 1.05))
 
     # the larger jitter of the two edges, in both orders
-    assert found["jitter_estimate_ps"] == pytest.approx(model.jitter_estimate()["rise"] * 1e12)
+    assert found["jitter_estimate_ps"] == pytest.approx(models["full"].jitter_estimate()["rise"] * 1e12)
     swapped = copy.deepcopy(PARAMS)
     swapped["noise"].update(noise_rise_v=0.5e-3, noise_fall_v=2e-3)
-    found = model_bench.figures(astgate_model.Model(swapped), measured)
-    assert found["jitter_estimate_ps"] == pytest.approx(model.jitter_estimate()["rise"] * 2e12)
+    found = model_bench.figures(both_modes(swapped), measured)
+    assert found["jitter_estimate_ps"] == pytest.approx(models["full"].jitter_estimate()["rise"] * 2e12)
+
+
+def test_bench_error_is_the_worse_mode_in_both_orders():
+    models = both_modes(PARAMS)
+    delay, slow = models["full"].tpd(), models["slow"].tpd()
+    worse_slow = {"full": {"rise": delay["rise"] * 1.02, "fall": delay["fall"]},
+                  "slow": {"rise": slow["rise"], "fall": slow["fall"] * 1.10}}
+    assert model_bench.figures(models, worse_slow)["tpd_error_pct"] == pytest.approx(100 * (1 - 1 / 1.10))
+    worse_full = {"full": {"rise": delay["rise"], "fall": delay["fall"] * 0.90},
+                  "slow": {"rise": slow["rise"] * 1.02, "fall": slow["fall"]}}
+    assert model_bench.figures(models, worse_full)["tpd_error_pct"] == pytest.approx(100 * (1 / 0.90 - 1))
+
+
+def test_slow_mode_takes_the_slow_core():
+    full, slow = both_modes(PARAMS).values()
+    assert slow.tpd()["rise"] - full.tpd()["rise"] == pytest.approx(0.4 * NS)
+    assert slow.tpd()["fall"] - full.tpd()["fall"] == pytest.approx(0.2 * NS)
+    assert slow.shortest_pulse("high") > full.shortest_pulse("high")
+    with pytest.raises(astgate_model.ModelError, match="neither full nor slow"):
+        astgate_model.Model(PARAMS, "fast")
+    without = copy.deepcopy(PARAMS)
+    del without["stages"]["core_slow"]
+    assert astgate_model.Model(without).tpd() == full.tpd()
+    with pytest.raises(astgate_model.ModelError, match="incomplete"):
+        astgate_model.Model(without, "slow")
 
 
 def test_shortest_pulse_takes_the_slowest_stage():
@@ -251,3 +284,22 @@ def test_shortest_pulse_takes_the_slowest_stage():
     assert astgate_model.Model(slow_schmitt).shortest_pulse("high") == pytest.approx(1.0 * NS)
     model = astgate_model.Model(PARAMS)
     assert model.shortest_pulse("high") < 0.7 * NS
+
+
+def test_sweep_records_both_modes(tmp_path, capsys):
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps(PARAMS))
+    assert sweep.main([str(path), "--cycles", "20", "--record", str(tmp_path / "sweep.txt")]) == 0
+    text = (tmp_path / "sweep.txt").read_text()
+    assert "full mode (SLOW low)" in text and "slow mode (SLOW high)" in text
+    full, slow = (astgate_model.Model(PARAMS, mode).tpd()["rise"] for mode in ("full", "slow"))
+    assert f"rise {full * 1e9:.4f} ns" in text and f"rise {slow * 1e9:.4f} ns" in text
+
+
+def test_sweep_without_the_slow_core_fails(tmp_path, capsys):
+    broken = copy.deepcopy(PARAMS)
+    del broken["stages"]["core_slow"]
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps(broken))
+    assert sweep.main([str(path), "--cycles", "20"]) == 2
+    assert "incomplete" in capsys.readouterr().err
