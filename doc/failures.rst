@@ -165,3 +165,31 @@ Open-loop Schmitt of the model
    open the loop for the jitter estimate, and the extraction writes that device as six fingers.
    It now takes every OUT-gated pMOS, and refuses them when they do not all join the same two
    nets.
+
+Third input in segment B's final stages
+   The first segmented core put SLOW into B's final gates, a NAND3 for PGB and a NOR3 for NGB with
+   three-device stacks 1.5 times as wide as two-device ones. On the core's schematic alone (the
+   stimulus of benches/core.sp, run in ngspice outside signoff while sizing), DRV to SG took
+   1.234 ns rising and 1.113 ns falling at ss_hot against 1.005 ns and 0.954 ns before the split,
+   and the core's energy at tt grew from 25.5 pJ to 31.3 pJ, which would have left the driver
+   about 36 pJ against the 36 pJ limit. SLOW now enters one stage earlier, in the predriver's
+   second stage, where the devices are about a tenth as wide: PAB = NOR(PAN, SLOWD) and NBB =
+   NAND(NBN, FAST) feed two-input final gates. The edges that the interlock times (PAB falling,
+   NBB rising) go through the parallel devices, and the stacked edges have two stages of slack
+   behind NGOFF and PGON. The same runs then gave 1.104 ns and 1.071 ns at ss_hot and 28.5 pJ at
+   tt. A segment held off still keeps its pMOS gate at VDDH and its nMOS gate at VSS, through its
+   own final gate.
+
+Slow mode's peak VDDO current at half the full mode's
+   With segment A a third of each output device (100 um pMOS), the same sizing runs gave a peak
+   VDDO current with SLOW high of 0.502 of the full mode's at ff_cold (28.4 mA against 56.6 mA),
+   over the bound of one half, and 0.47 at tt. With SLOW high the single segment keeps a larger
+   drain voltage for longer, so its current falls by less than its width. Segment A's pMOS is now
+   90 um (B 210 um), which gave 0.463 at ff_cold, 0.425 at tt and 0.39 at ss_hot, with the slow
+   rise time at ss_hot 1.38 ns against the 2.0 ns bound. The nMOS stays split 50 um and 100 um,
+   since no bound applies to the VSSO current.
+
+Slow core swallowed the model's longest pulse
+   The model bench's pulse sweep of the core stopped at 1.6 ns, which the slow core did not pass
+   whole at ss_hot ("core_slow passes no high pulse up to 1.6 ns whole"). The sweep now reaches
+   2.7 ns in 6 ns slots.
