@@ -32,6 +32,11 @@ Pins
      - input
      - 0 to VDDH, logic threshold near VDDH/2
      - power-down, active high; clamps SG low and gates IN
+   * - SLOW
+     - input
+     - 0 to VDDH, logic threshold near VDDH/2
+     - slow-edge mode, active high; drives segment A of the output stage alone. Tie to VSS for the
+       full-strength mode. May change at any time.
    * - SG
      - output
      - 0 to VDDO

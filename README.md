@@ -37,6 +37,7 @@ sequencer for the regulator's controller, in SystemVerilog (rtl/). The datasheet
 | IN | input | PWM, 0 to VDDH, high turns the switch on |
 | VPX | input | threshold control, 0 to VDDH; at VDDH the input has one threshold |
 | PD | input | power-down, active high |
+| SLOW | input | slow-edge mode, active high: segment A of the output stage alone; tie to VSS for the full-strength mode |
 | SG | output | switch gate |
 | VDDH | supply | Schmitt, power-down logic, interlock and predriver |
 | VDDO | supply | output pMOS source and n-well, the same 3.3 V rail as VDDH outside the macro |
