@@ -65,9 +65,10 @@ pytest:
 PASSING := astgate_core astgate_schmitt astgate_pdctl astgate_driver
 CONFIGS := $(PASSING) astgate
 
-# the five runs start together, so the blocks' runs (under half a minute each, on three to six
-# cores) overlap one another and the driver's; each run writes its own log and errors, printed in
-# turn once every run has ended, and each verdict is still the last line of its log
+# the five runs start together, so the short runs of the blocks and the macro (7 s to 30 s each
+# alone, three to six tools at once) overlap one another and the driver's; each run writes its own
+# log and errors, printed in turn once every run has ended, and each verdict is still the last
+# line of its log
 check: netlist layout build/layout/astgate_driver.lef pytest rules flow
 	@rm -f $(CONFIGS:%=build/signoff_%.log) $(CONFIGS:%=build/signoff_%.err)
 	@for config in $(CONFIGS); do \

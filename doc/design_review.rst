@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by readers who had only the requirements and the
 plan, each working concrete failing cases through it. A second reading of the plan and the
 specification added case S1, a reading before the core was drawn added R12 to R16, and a reading of
-the model, logic and datasheet added R17 to R22. Each line
+the model, logic and datasheet added R17 to R22. The time of run G in CI added R23. Each line
 gives the failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its state. The runs named are these:
 
@@ -35,6 +35,10 @@ it, and its state. The runs named are these:
    * - H
      - ``make law-check`` on the sources of commit 3971fdf
      - the model bench at tt on the extracted blocks
+   * - I
+     - ``bash .ci/run`` (``make check``, with the five configurations started together) on a fresh
+       clone of commit 9ee83b1, with an empty HOME
+     - as run G
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +269,26 @@ it, and its state. The runs named are these:
      - ``make rules`` runs on the GDS of every drawn cell, the macro's included.
      - make rules in CI.
      - Fixed. No violation in any of the four cells (run G).
+   * - R23
+     - CI took 29 min 26 s of its 30 (run G), with no room for the slow mode's two benches, its
+       planted fault and the model bench's second mode. The five configurations ran one after
+       another, and the threshold rows ran 300 simulations of five 1.6 us triangles at a 2 ns
+       maximum step.
+     - serious
+     - The triangles of the thresholds bench and of the model's thresholds bench ramp in 1.4 us
+       and stop at 2.85 us, with an 8 ns maximum step. The truncation control takes the step under
+       2 ns some 20 ns ahead of each snap, so the maximum step changes no threshold. Against the
+       old triangles VTH moves up by 0.52 mV to 0.94 mV and VTL down by 0.62 mV to 0.75 mV, at tt,
+       sf_cold and fs_hot and in mismatch samples 1 and 2 at tt (3.3 V and 3.0 V). A 1.2 us ramp
+       moved them by up to 2.1 mV. A simulation takes 7,600 to 7,900 time points in place of
+       13,600 to 13,900, and 10.6 s in place of 15.4 s at tt. ``make check`` starts the five
+       ``signoff run`` together, each into its own log, and gates the verdicts as before.
+     - ``signoff sim`` of the thresholds bench with both decks, at each of the three corners with
+       ``--samples 0`` and at tt with ``--samples 2``. The four block and macro configurations
+       took 64.3 s one after another and 29.3 s together. Run I.
+     - Fixed. Run I took 26 min 11 s, with SIGNOFF PASS for the core, Schmitt, pdctl and macro and
+       SIGNOFF OPEN for the driver, on a machine where one to four other processes were busy
+       through the run. The blocks and the macro had ended 70 s after the runs started, and the
+       300 threshold simulations took 550 s on eight cores (13.1 s each, median). The faults group
+       ends the run with about 370 s mostly on one core, because ``make law-check`` runs on a clean
+       copy and then on the patched one, 185 s each.
