@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by readers who had only the requirements and the
 plan, each working concrete failing cases through it. A second reading of the plan and the
 specification added case S1, a reading before the core was drawn added R12 to R16, and a reading of
-the model, logic and datasheet added R17 to R22. The time of run G in CI added R23. Each line
+the model, logic and datasheet added R17 to R22. The time of run G in CI added R27, numbered as in the review of the whole macro drawn. Each line
 gives the failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its state. The runs named are these:
 
@@ -269,7 +269,7 @@ it, and its state. The runs named are these:
      - ``make rules`` runs on the GDS of every drawn cell, the macro's included.
      - make rules in CI.
      - Fixed. No violation in any of the four cells (run G).
-   * - R23
+   * - R27
      - CI took 29 min 26 s of its 30 (run G), with no room for the slow mode's two benches, its
        planted fault and the model bench's second mode. The five configurations ran one after
        another, and the threshold rows ran 300 simulations of five 1.6 us triangles at a 2 ns

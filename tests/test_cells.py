@@ -67,4 +67,4 @@ def test_cell_without_devices_is_refused():
 def test_reader_sees_every_device():
     text = (ROOT / "cells" / "astgate_out.sch").read_text()
     assert hv_devices(text, "out") == [
-        ("M1", 300.0, 30), ("M2", 150.0, 15), ("M3", 20.0, 2)]
+        ("M1", 90.0, 9), ("M2", 50.0, 5), ("M4", 210.0, 21), ("M5", 100.0, 10), ("M3", 20.0, 2)]
