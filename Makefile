@@ -129,12 +129,12 @@ model-sweep: netlist layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/tt
 	python3 model/sweep.py $(MODEL_TT)/model_params.json --record build/model/sweep.txt --plot doc/model_sweep.png
 
-# signoff sim exits 1 on a missed model_delay row, which says nothing of the law, so the check runs
-# on whatever parameters the bench wrote, and fails when it wrote none
+# the threshold law alone at tt, from the model bench's law part; the check fails when the bench
+# wrote no parameters
 law-check: netlist layout
 	rm -rf build/law
-	-signoff sim $(CONFIG) model --corner tt --samples 0 --out build/law
-	python3 model/law_check.py build/law/spec/model/tt/model_params.json
+	-signoff sim $(CONFIG) law --corner tt --samples 0 --out build/law
+	python3 model/law_check.py build/law/spec/law/tt/model_params.json
 
 clean:
 	rm -rf build spec

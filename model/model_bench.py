@@ -268,7 +268,7 @@ def commit():
     return done.stdout.strip() or "unknown"
 
 
-def bench():
+def bench(law_only=False):
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     corner = environment("SIGNOFF_CORNER")
@@ -293,6 +293,16 @@ def bench():
                                 [found[f"vtl_vpx{step}"] for step in VPX_STEPS])
     law["points"] = [[float(vpx[index]), found[f"vth_vpx{step}"], found[f"vtl_vpx{step}"]]
                      for index, step in enumerate(VPX_STEPS)]
+
+    # the law alone, for make law-check, which needs no stage or driver run
+    if law_only:
+        params = {"corner": corner, "vdd": vdd, "temp": temperature, "commit": commit(), "law": law}
+        (folder / PARAMS).write_text(json.dumps(params, indent=1) + "\n")
+        figures = astgate_model.law_figures(law)
+        for name in ("vth0_v", "range_v", "vtl_v"):
+            print(f"law_{name} = {figures[name]:.6g}")
+        print(f"law_residual_mv = {law['residual_mv']:.6g}")
+        return
 
     # stage delays, each block driven alone over a few edges and loaded by its next stage
     thresholds = {"rise": astgate_model.vth(0.0, law),
@@ -371,9 +381,13 @@ def figures(models, measured):
     return found
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if arguments not in ([], ["--law"]):
+        print(f"model_bench: takes --law or nothing, not {' '.join(arguments)}", file=sys.stderr)
+        return 2
     try:
-        bench()
+        bench(law_only=arguments == ["--law"])
     except (BenchError, astgate_model.ModelError, edges.EdgeError, measure.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 2

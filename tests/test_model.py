@@ -208,8 +208,12 @@ def test_pulse_train_and_limit():
 def test_bench_without_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main() == 2
+    assert model_bench.main([]) == 2
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+    assert model_bench.main(["--law"]) == 2
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+    assert model_bench.main(["--fast"]) == 2
+    assert "takes --law or nothing" in capsys.readouterr().err
 
 
 # stage measurements on written waveforms
