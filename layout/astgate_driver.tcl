@@ -34,7 +34,7 @@ foreach cell {astgate_schmitt astgate_pdctl astgate_core} {
 foreach {cell nets} {
     astgate_schmitt {IN VPX HOLD OUT VDDH VSS}
     astgate_pdctl {PD S HOLD DRV CLAMP VDDH VSS}
-    astgate_core {DRV CLAMP SG VDDH VSS VDDO VSSO}
+    astgate_core {DRV CLAMP SLOW SG VDDH VSS VDDO VSSO}
 } {
     foreach net $nets { set label($cell,$net) [label_box $cell $net] }
 }
@@ -66,11 +66,11 @@ place astgate_pdctl xpdctl $margin [expr {$height - ([lindex $bounds(astgate_pdc
 place astgate_core xcore $x_core 0
 set x_column_end [expr {$margin + $column}]
 
-# the core's drawn rails and SG bar, in its own um: the VDDH and VSS rails end at these x, 2.2 um
-# and 21.6 um short of VDDO and VSSO, and the bar covers the output nMOS's drain stripes
-set core(vddh_end) 80.18
-set core(vss_end) 81.78
-set core(bar) {103.99 10.42 115.81 45.8}
+# the core's drawn rails and SG bar, in its own um: the VDDH and VSS rails end at these x, 11.2 um
+# and 21.6 um short of VDDO and VSSO, and the bar covers the drain stripes of the output nMOS pair
+set core(vddh_end) 143.18
+set core(vss_end) 145.08
+set core(bar) {167.29 10.47 182.53 55.55}
 proc core_x {x} { global origin; return [expr {$x + [lindex $origin(astgate_core) 0]}] }
 proc core_y {y} { global origin; return [expr {$y + [lindex $origin(astgate_core) 1]}] }
 
@@ -164,8 +164,9 @@ foreach y [list $y_low $y_high] {
 }
 vertical $track(VSS) $y_low $y_high
 
-# inputs: Metal3 from the left edge to each pad
-foreach {cell net} {astgate_schmitt IN astgate_schmitt VPX astgate_pdctl PD} {
+# inputs: Metal3 from the left edge to each pad. The core's SLOW pad lies between the Schmitt and
+# pdctl, so its stub crosses the column and the channel, under the channel's tracks.
+foreach {cell net} {astgate_schmitt IN astgate_schmitt VPX astgate_pdctl PD astgate_core SLOW} {
     lassign [middle $cell $net] x y
     stub 0 $y $x
 }
@@ -178,7 +179,7 @@ set half_bar [expr {($bar_x2 - $bar_x1) / 2.0}]
 rect metal5 [core_x [expr {$bar_x2 - 1.0}]] [expr {$bar_middle - $half_bar}] $x_right [expr {$bar_middle + $half_bar}]
 
 # ports, in the schematic's order
-foreach {cell net} {astgate_schmitt IN astgate_schmitt VPX astgate_pdctl PD} {
+foreach {cell net} {astgate_schmitt IN astgate_schmitt VPX astgate_pdctl PD astgate_core SLOW} {
     lassign [middle $cell $net] - y
     text $net metal3 0 [expr {$y - 0.19}] 0.4 [expr {$y + 0.19}] 1
 }
