@@ -13,15 +13,19 @@ parameters and draws into an existing cell of the same name.
 The macro
 ---------
 
-astgate_driver is 152.8 um by 55.7 um, 8515 um2 as signoff measures it. The Schmitt (bottom) and
+astgate_driver is 220.7 um by 65.5 um, 14458 um2 as signoff measures it. The Schmitt (bottom) and
 the power-down control (top) stand in a column at the left, and the core fills the rest. Between
 the column and the core runs a channel of Metal4 tracks on a 1 um pitch, one for each net between
 the blocks (S, HOLD, the Schmitt's VDDH, DRV and CLAMP), and each block's Metal3 pad reaches its
 track on a short Metal3 stub. DRV and CLAMP take the tracks next to the core, so that their stubs
 into the core's left edge cross no other landing. The VSS of pdctl comes down a Metal4 line at the
-left edge, because the DRV pad of pdctl sits over that block's VSS rail. The script reads every
-block's box and pad positions from the built cells, so the straps follow the blocks. The longest
-strap between blocks is the VSS line at the left edge (41 um).
+left edge, because the DRV pad of pdctl sits over that block's VSS rail. The core's SLOW pad lies
+at the height of the gap between the Schmitt and pdctl, so SLOW runs on one Metal3 strap (35 um)
+from the left edge through that gap and under the channel's tracks to the pad, and needs no track
+of its own. The script reads every block's box and pad positions from the built cells, so the
+straps follow the blocks, but the ends of the core's VDDH and VSS rails and its SG bar are written
+in the script as numbers and must follow a redrawn core by hand. The longest strap between blocks
+is the HOLD track (56 um).
 
 .. figure:: astgate_driver_layout.png
 
@@ -39,10 +43,14 @@ strap between blocks is the VSS line at the left edge (41 um).
      - left
      - Metal3 stub to the block's pad
      - 0.38 um
+   * - SLOW
+     - left, between the blocks of the column
+     - Metal3 strap to the core's pad
+     - 0.38 um
    * - SG
      - right
      - Metal5 strap from the core's SG bar
-     - 11.8 um, the bar's width
+     - 15.2 um, the bar's width
    * - VDDH
      - top, left of VDDO
      - Metal2 and Metal3 rail over the core
@@ -97,7 +105,7 @@ astgate_core (predriver, non-overlap generator and output stage) is drawn by one
 script, layout/astgate_core.tcl, from the kit's own hv device generators
 (``sg13g2::sg13_hv_pmos`` and ``sg13g2::sg13_hv_nmos``). ``make layout`` runs it in batch Magic
 with the kit's magicrc and writes build/layout/astgate_core.mag, its device cells and
-build/layout/astgate_core.gds. The cell is 117.3 um by 55.7 um, 6534 um2 as signoff measures it.
+build/layout/astgate_core.gds. The cell is 185.2 um by 65.5 um, 12132 um2 as signoff measures it.
 
 .. figure:: astgate_core_layout.png
 
@@ -109,24 +117,72 @@ Floor plan
 
 Every pMOS stands in the top row with its ring of n-well ties under the VDDH rail, and every
 nMOS in the bottom row with its ring of substrate ties over the VSS rail. Each device is one
-generator cell of fingers of at most 10 um, placed 2.4 um from its neighbours. Left to right, the
-rows hold the two predriver chains side by side (p chain, then n chain), the sense gates of PG and
-NG, the clamp-gate AND, and then the final stages next to the output devices that they drive: the
-pMOS row ends with the NG NOR's pull-up and the PG NAND's pull-up beside the output pMOS, and the
-nMOS row with the NAND's and the NOR's pull-downs and the clamp beside the output nMOS.
+generator cell of fingers of at most 10 um, placed 2.4 um from its neighbours, with the finger
+count of the schematic. Each row is placed from a table of one line a device. Left to right, the
+rows hold the predriver (the p chain, the n chain, the SLOW buffer, the PAB NOR and the NBB
+NAND), a column of jumpers, and the non-overlap generator: the clamp-gate AND, the sense gates of
+PG and NG, then the final stages of segment A (NG NOR and PG NAND) and of segment B (NGB NOR and
+PGB NAND), and in the bottom row the clamp.
+
+The output devices follow in two pairs, segment B's device next to the final stages and segment
+A's beyond it, each pair on its own rail with a shared SG strap. Each output device has its own
+gate, reached on its own track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Width
+     - Fingers
+     - Gate
+     - Source
+   * - output pMOS, segment B (M4)
+     - 210 um
+     - 21
+     - PGB
+     - VDDO
+   * - output pMOS, segment A (M1)
+     - 90 um
+     - 9
+     - PG
+     - VDDO
+   * - output nMOS, segment B (M5)
+     - 100 um
+     - 10
+     - NGB
+     - VSSO
+   * - output nMOS, segment A (M2)
+     - 50 um
+     - 5
+     - NG
+     - VSSO
+   * - clamp (M3)
+     - 20 um
+     - 2
+     - CG
+     - VSS
+
+The output pMOS stand on the VDDO rail at least 4 um from the VDDH wells, so their n-wells are
+tied to VDDO and every other n-well to VDDH. The output nMOS stand at the right end of the bottom
+row, 22 um from the clamp's ring, and their body is the substrate, tied to VSS through their own
+rings. Both pairs end at the same x, so the SG bar over the nMOS lies within the pMOS strap.
 
 The gates and drains meet in a channel between the rows. Each net has a horizontal Metal3 track
 in the upper half of the channel for the top row and one in the lower half for the bottom row.
-Devices drop to their tracks on Metal4, and a Metal4 jumper at the left edge joins the two tracks
-of a net. The series nodes inside the NAND, the NOR and the clamp-gate stack (PGM, NGM and CGM)
-are strapped in Metal3 between neighbouring devices.
+Devices drop to their tracks on Metal4, and a Metal4 jumper joins the two tracks of a net. The
+jumpers of DRV and SLOW stand at the left edge beside their ports, and every other jumper in the
+column between the predriver and the non-overlap generator. Each track spans only its jumper and
+the devices on it. The series nodes inside the NANDs, the NORs and the clamp-gate stack (PABM,
+NBBM, PGHM, PGONM, NGOFFM, CGM, PGM, NGM, PGMB and NGMB) are strapped in Metal3 between
+neighbouring devices.
 
-The output pMOS (300 um, 30 fingers) closes the top row on its own VDDO rail, 4 um from the VDDH
-wells, so its n-well is tied to VDDO and every other n-well to VDDH. The output nMOS (150 um,
-15 fingers) stands alone at the right end of the bottom row, 22 um from the clamp's ring. Its
-source is VSSO, and its body is the substrate, tied to VSS through its own ring. Both output
-devices carry their drains on a strap of Metal3, Metal4 and Metal5 over half their fingers, and
-a Metal5 bar over the nMOS joins the two straps across the channel (SG).
+The order of the tracks keeps apart nets that swing in opposite directions on an edge, because
+the coupling between such neighbours counts twice in the delay. From the bottom of each half, the
+nets that rise with SG (NGOFF, PGON, PGHIN, PA, PAB, NB, NBB and DRV) come first, then the
+nets that hold still while the driver switches (CLAMP, ARMED, CG, SLOW, FAST and SLOWD), then
+the nets that fall (PAN, NBN, NG, NGB, PG and PGB). With the tracks in another order and every
+track starting at a jumper on the left edge, macro_delay read 2.03 ns at ss_hot, over its 2.0 ns
+limit. This order and the shorter tracks bring it to 1.79 ns.
 
 Ports and straps
 ----------------
@@ -144,21 +200,28 @@ Ports and straps
      - Metal2 and Metal3 rail
      - 4 um
    * - SG
-     - Metal3, Metal4 and Metal5 over the drain fingers, Metal5 bar over the nMOS
-     - 4.55 um strap, 13.5 um bar
-   * - DRV, CLAMP
+     - Metal3, Metal4 and Metal5 over the drain fingers of each output device, Metal5 across each
+       pair, Metal5 bar over the nMOS pair
+     - 4.55 um strap, 15.2 um bar
+   * - DRV, CLAMP, SLOW
      - Metal3 track at the left edge
      - 0.3 um
 
-Every port is labelled on metal in the top cell, and PA, NB, PG, NG and CG are labelled on their
-tracks so that the benches can probe them as in the schematic. The supply and SG straps are sized
-by an rms budget of 1 mA per um of width, summed over the layers in parallel, because the kit's
-layout rules give no current density. An edge carries the 14.6 pC of the switch gate as a pulse of
-about 40 mA peak, so at 100 MHz VDDO and VSSO carry about 6 mA rms and SG about 9 mA rms. Every
-strap stays under 0.8 mA/um rms and 5 mA/um at the peak.
+Every port is labelled on metal in the top cell, in the schematic's order (DRV, CLAMP, SLOW, SG,
+VDDH, VDDO, VSSO, VSS). PA, NB, PG, NG, CG, PGB and NGB are labelled at the left ends of their
+upper tracks, so that the benches can probe them as in the schematic. The supply and SG straps
+are sized by an rms budget of 1 mA per um of width, summed over the layers in parallel, because
+the kit's layout rules give no current density. An edge carries the 14.6 pC of the switch gate as
+a pulse of about 40 mA peak, so at 100 MHz VDDO and VSSO carry about 6 mA rms and SG about
+9 mA rms. Every strap stays under 0.8 mA/um rms and 5 mA/um at the peak.
 
 The Metal1 strips along the rings are 0.3 um wide. A wider strip falls into the wide-metal class,
 whose 0.22 um space the gate bars inside the generator's rings do not keep.
+
+The generator names each device cell by a hash of its parameters written as text, and draws into
+an existing cell of the same name. A pMOS of two 7.0 um fingers took the cell of one 3.0 um
+finger, so the core's script writes every finger width with two decimals, which moves the hashes
+apart and changes no size, because every finger of the kit lies on the 10 nm grid.
 
 Rule checks
 -----------
@@ -169,8 +232,8 @@ and the extraction with its capacitance is the netlist that every bench holding 
 The specification asks for two of the kit's rules to be measured by a script of the project's own
 as well. The latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a
 substrate tie) is measured by signoff's drc: a scratch layout of one hv nMOS drawn without ties
-failed on LU.b, and the planted fault that leaves the output nMOS's ring out of the layout fails
-the drc item of astgate_core on LU.b. The project therefore writes no LU.b script of its own.
+failed on LU.b, and the planted fault that leaves the rings of both output nMOS out of the layout
+fails the drc item of astgate_core on LU.b. The project therefore writes no LU.b script of its own.
 
 signoff's drc does not report the wide-metal spacing rules. On a scratch layout, two Metal1 lines
 1 um wide and 0.20 um apart (0.22 um required) and two Metal2 lines 0.21 um apart (0.24 um
