@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the switching, powerdown and wake benches, read from their saved waveforms."""
+"""Figures of the switching, powerdown, wake and slow-mode benches, read from their saved waveforms."""
 
 import argparse
 import os
@@ -12,6 +12,8 @@ REQUIRED = {
                   "i_sg", "i_pch", "i_nch"),
     "powerdown": ("time", "vddh", "in", "pd", "sg", "i_vddh", "i_vddo"),
     "wake": ("time", "vddh", "in", "pd", "sg", "i_pch", "i_clamp"),
+    "slow": ("time", "vddh", "in", "slow", "sg", "i_vddh", "i_vddo", "i_sg", "i_pch", "i_nch"),
+    "slow_toggle": ("time", "vddh", "in", "slow", "sg", "i_sg", "i_pch", "i_nch"),
 }
 
 FIGURES = {
@@ -20,9 +22,14 @@ FIGURES = {
                   "qg_pc", "e_driver_pj", "dead_rise_ps", "dead_fall_ps"),
     "powerdown": ("sg_max_v", "tpd_wake_ns", "i_pd_ua"),
     "wake": ("runt_pulses", "sg_pulses", "pd_cut_pulses", "clamp_crowbar_pc"),
+    "slow": ("t_rise_ns", "t_fall_ns", "tpd_rise_ns", "tpd_fall_ns", "shoot_rise_pct", "shoot_fall_pct",
+             "i_peak_ratio", "e_driver_pj", "i_peak_fast_ma", "i_peak_slow_ma",
+             "t_rise_fast_ns", "t_fall_fast_ns", "tpd_rise_fast_ns", "tpd_fall_fast_ns",
+             "shoot_rise_fast_pct", "shoot_fall_fast_pct", "e_driver_fast_pj"),
+    "slow_toggle": ("changes_seen", "runt_pulses", "shoot_max_pct"),
 }
 
-COUNTS = {"cycles_ok", "runt_pulses", "sg_pulses", "pd_cut_pulses"}
+COUNTS = {"cycles_ok", "runt_pulses", "sg_pulses", "pd_cut_pulses", "changes_seen"}
 
 # the shortest dead time is the worst, being the margin against shoot-through
 SWITCHING_SUMMARY = {
@@ -219,87 +226,248 @@ class Tally:
         return combine(self.samples[name]) * scale, None
 
 
-def measure_switching(wave, settle=2, cycles=8):
-    time, vddh = wave["time"], supply(wave)
-    low, half, high = 0.1 * vddh, 0.5 * vddh, 0.9 * vddh
-    sg, pg, ng = wave["sg"], wave["pg"], wave["ng"]
+def levels(wave):
+    vddh = supply(wave)
+    return 0.1 * vddh, 0.5 * vddh, 0.9 * vddh
 
+
+def pwm_cycles(wave):
+    """IN's rising crossings at VDDH/2 and, for each whole cycle, its (rise, fall, next rise)."""
+    time, half = wave["time"], levels(wave)[1]
     rises = crossings(time, wave["in"], half, True)
     falls = crossings(time, wave["in"], half, False)
-    whole = max(len(rises) - 1, 0)
-    if whole < settle + cycles:
-        raise MeasureError(f"{whole} whole PWM cycles found, {settle} settling and {cycles} "
+    cycles = []
+    for rise, next_rise in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > rise) & (falls < next_rise)]
+        if not len(inside):
+            raise MeasureError(f"IN does not fall between its rises at {rise * 1e9:.4g} ns and "
+                               f"{next_rise * 1e9:.4g} ns")
+        cycles.append((rise, inside[0], next_rise))
+    return rises, cycles
+
+
+def cycle_good(wave, rise, fall, next_rise):
+    time, sg = wave["time"], wave["sg"]
+    low, _, high = levels(wave)
+    _, peak = extremes(time, sg, rise, fall)
+    trough, _ = extremes(time, sg, fall, next_rise)
+    return (value_at(time, sg, rise) < low and peak > high
+            and value_at(time, sg, fall) > high and trough < low)
+
+
+def cycle_edges(wave, rise, fall, next_rise, label, tally):
+    time, sg = wave["time"], wave["sg"]
+    low, half, high = levels(wave)
+
+    # edge times
+    tally.add("t_rise_ns", edge_time(time, sg, low, high, rise, fall, True),
+              f"{label}: SG has no 10 % to 90 % rise while IN is high")
+    tally.add("t_fall_ns", edge_time(time, sg, low, high, fall, next_rise, False),
+              f"{label}: SG has no 90 % to 10 % fall while IN is low")
+
+    # delays
+    up = crossings(time, sg, half, True, rise, fall)
+    down = crossings(time, sg, half, False, fall, next_rise)
+    tpd_rise = up[-1] - rise if len(up) else None
+    tpd_fall = down[-1] - fall if len(down) else None
+    tally.add("tpd_rise_ns", tpd_rise,
+              f"{label}: SG does not rise through VDDH/2 while IN is high")
+    tally.add("tpd_fall_ns", tpd_fall,
+              f"{label}: SG does not fall through VDDH/2 while IN is low")
+    skew = abs(tpd_rise - tpd_fall) if tpd_rise is not None and tpd_fall is not None else None
+    tally.add("tpd_skew_ns", skew, f"{label}: an SG edge is missing")
+
+
+def cycle_shoot(wave, rise, fall, next_rise, label, tally, pairs=(("", "i_pch", "i_nch"),)):
+    """Crowbar charge of each half period over the SG charge of its edge; returns the rising
+    edge's SG charge."""
+    time = wave["time"]
+    charge_rise = integrate(time, wave["i_sg"], rise, fall)
+    charge_fall = -integrate(time, wave["i_sg"], fall, next_rise)
+    halves = (("rise", rise, fall, charge_rise), ("fall", fall, next_rise, charge_fall))
+    for edge, start, end, charge in halves:
+        for suffix, first, second in pairs:
+            name = f"shoot_{edge}{suffix}_pct"
+            if charge <= 0:
+                tally.add(name, None, f"{label}: SG edge charge is {charge:.3g} C")
+                continue
+            crowbar = crowbar_charge(time, wave[first], wave[second], start, end)
+            tally.add(name, crowbar / charge, "")
+    return charge_rise
+
+
+def cycle_energy(wave, rise, next_rise, charge_rise, tally):
+    power = wave["vddh"] * (wave["i_vddh"] + wave["i_vddo"])
+    energy = integrate(wave["time"], power, rise, next_rise) - charge_rise * supply(wave)
+    tally.add("e_driver_pj", energy, "")
+
+
+def cycle_dead_times(wave, rise, fall, next_rise, label, tally):
+    time, half = wave["time"], levels(wave)[1]
+    pg, ng = wave["pg"], wave["ng"]
+    ng_off = crossings(time, ng, half, False, rise, fall)
+    pg_on = crossings(time, pg, half, False, rise, fall)
+    pg_off = crossings(time, pg, half, True, fall, next_rise)
+    ng_on = crossings(time, ng, half, True, fall, next_rise)
+    tally.add("dead_rise_ps", pg_on[0] - ng_off[0] if len(ng_off) and len(pg_on) else None,
+              f"{label}: NG or PG does not fall through VDDH/2 while IN is high")
+    tally.add("dead_fall_ps", ng_on[0] - pg_off[0] if len(pg_off) and len(ng_on) else None,
+              f"{label}: PG or NG does not rise through VDDH/2 while IN is low")
+
+
+def summarize(tally, figures, values, missing, rename=lambda name: name):
+    for figure in figures:
+        combine, scale = SWITCHING_SUMMARY[figure]
+        value, reason = tally.result(figure, combine, scale)
+        if value is None:
+            missing[rename(figure)] = reason
+        else:
+            values[rename(figure)] = float(value)
+
+
+def measure_switching(wave, settle=2, cycles=8):
+    _, found = pwm_cycles(wave)
+    if len(found) < settle + cycles:
+        raise MeasureError(f"{len(found)} whole PWM cycles found, {settle} settling and {cycles} "
                            "measured ones needed")
 
     tally = Tally()
     good = 0
+    pairs = (("", "i_pch", "i_nch"), ("_pin", "i_vddo", "i_vsso"))
     for cycle in range(settle, settle + cycles):
-        rise, next_rise = rises[cycle], rises[cycle + 1]
-        fall = falls[(falls > rise) & (falls < next_rise)][0]
+        rise, fall, next_rise = found[cycle]
         label = f"cycle {cycle}"
-
-        # good cycle
-        _, peak = extremes(time, sg, rise, fall)
-        trough, _ = extremes(time, sg, fall, next_rise)
-        if (value_at(time, sg, rise) < low and peak > high
-                and value_at(time, sg, fall) > high and trough < low):
-            good += 1
-
-        # edge times
-        tally.add("t_rise_ns", edge_time(time, sg, low, high, rise, fall, True),
-                  f"{label}: SG has no 10 % to 90 % rise while IN is high")
-        tally.add("t_fall_ns", edge_time(time, sg, low, high, fall, next_rise, False),
-                  f"{label}: SG has no 90 % to 10 % fall while IN is low")
-
-        # delays
-        up = crossings(time, sg, half, True, rise, fall)
-        down = crossings(time, sg, half, False, fall, next_rise)
-        tpd_rise = up[-1] - rise if len(up) else None
-        tpd_fall = down[-1] - fall if len(down) else None
-        tally.add("tpd_rise_ns", tpd_rise,
-                  f"{label}: SG does not rise through VDDH/2 while IN is high")
-        tally.add("tpd_fall_ns", tpd_fall,
-                  f"{label}: SG does not fall through VDDH/2 while IN is low")
-        skew = abs(tpd_rise - tpd_fall) if tpd_rise is not None and tpd_fall is not None else None
-        tally.add("tpd_skew_ns", skew, f"{label}: an SG edge is missing")
-
-        # charges and shoot-through
-        charge_rise = integrate(time, wave["i_sg"], rise, fall)
-        charge_fall = -integrate(time, wave["i_sg"], fall, next_rise)
-        halves = (("rise", rise, fall, charge_rise), ("fall", fall, next_rise, charge_fall))
-        for edge, start, end, charge in halves:
-            for suffix, first, second in (("", "i_pch", "i_nch"), ("_pin", "i_vddo", "i_vsso")):
-                name = f"shoot_{edge}{suffix}_pct"
-                if charge <= 0:
-                    tally.add(name, None, f"{label}: SG edge charge is {charge:.3g} C")
-                    continue
-                crowbar = crowbar_charge(time, wave[first], wave[second], start, end)
-                tally.add(name, crowbar / charge, "")
-
-        # gate charge and energy
+        good += cycle_good(wave, rise, fall, next_rise)
+        cycle_edges(wave, rise, fall, next_rise, label, tally)
+        charge_rise = cycle_shoot(wave, rise, fall, next_rise, label, tally, pairs)
         tally.add("qg_pc", charge_rise, "")
-        power = wave["vddh"] * (wave["i_vddh"] + wave["i_vddo"])
-        tally.add("e_driver_pj", integrate(time, power, rise, next_rise) - charge_rise * vddh, "")
-
-        # dead times
-        ng_off = crossings(time, ng, half, False, rise, fall)
-        pg_on = crossings(time, pg, half, False, rise, fall)
-        pg_off = crossings(time, pg, half, True, fall, next_rise)
-        ng_on = crossings(time, ng, half, True, fall, next_rise)
-        tally.add("dead_rise_ps", pg_on[0] - ng_off[0] if len(ng_off) and len(pg_on) else None,
-                  f"{label}: NG or PG does not fall through VDDH/2 while IN is high")
-        tally.add("dead_fall_ps", ng_on[0] - pg_off[0] if len(pg_off) and len(ng_on) else None,
-                  f"{label}: PG or NG does not rise through VDDH/2 while IN is low")
+        cycle_energy(wave, rise, next_rise, charge_rise, tally)
+        cycle_dead_times(wave, rise, fall, next_rise, label, tally)
 
     values = {"cycles_ok": good}
     missing = {}
-    for figure in FIGURES["switching"][1:]:
-        combine, scale = SWITCHING_SUMMARY[figure]
-        value, reason = tally.result(figure, combine, scale)
-        if value is None:
-            missing[figure] = reason
-        else:
-            values[figure] = float(value)
+    summarize(tally, FIGURES["switching"][1:], values, missing)
+    return values, missing
+
+
+# slow mode
+
+def fast_name(figure):
+    stem, unit = figure.rsplit("_", 1)
+    return f"{stem}_fast_{unit}"
+
+
+def slow_changes(wave):
+    """Every crossing of SLOW through VDDH/2 in time order, each as (time, rising)."""
+    time, half = wave["time"], levels(wave)[1]
+    changes = [(when, True) for when in crossings(time, wave["slow"], half, True)]
+    changes += [(when, False) for when in crossings(time, wave["slow"], half, False)]
+    return sorted(changes)
+
+
+def measure_slow(wave, settle=2, cycles=3):
+    time = wave["time"]
+    low, half, _ = levels(wave)
+    changes = slow_changes(wave)
+    if not changes:
+        raise MeasureError("SLOW never changes (no crossing of VDDH/2)")
+    if wave["slow"][0] > half or len(changes) != 1:
+        raise MeasureError(f"SLOW must start low and rise once; it starts "
+                           f"{'high' if wave['slow'][0] > half else 'low'} and changes "
+                           f"{len(changes)} times")
+    change = changes[0][0]
+    if value_at(time, wave["in"], change) > low or value_at(time, wave["sg"], change) > low:
+        raise MeasureError(f"SLOW rises at {change * 1e9:.4g} ns while IN or SG is above 10 % of VDDH")
+
+    # the cycle that holds the change belongs to neither mode
+    _, found = pwm_cycles(wave)
+    fast = [cycle for cycle in found if cycle[2] < change]
+    slow = [cycle for cycle in found if cycle[0] > change]
+    for mode, group in (("low", fast), ("high", slow)):
+        if len(group) < settle + cycles:
+            raise MeasureError(f"{len(group)} whole PWM cycles with SLOW {mode}, {settle} settling "
+                               f"and {cycles} measured ones needed")
+
+    values, missing = {}, {}
+    peaks = {}
+    figures = ("t_rise_ns", "t_fall_ns", "tpd_rise_ns", "tpd_fall_ns",
+               "shoot_rise_pct", "shoot_fall_pct", "e_driver_pj")
+    for mode, group, rename in (("fast", fast, fast_name), ("slow", slow, lambda name: name)):
+        tally = Tally()
+        peaks[mode] = []
+        first = found.index(group[0])
+        for offset, (rise, fall, next_rise) in enumerate(group[settle:settle + cycles]):
+            label = f"cycle {first + settle + offset}"
+            cycle_edges(wave, rise, fall, next_rise, label, tally)
+            charge_rise = cycle_shoot(wave, rise, fall, next_rise, label, tally)
+            cycle_energy(wave, rise, next_rise, charge_rise, tally)
+            peaks[mode].append(extremes(time, wave["i_vddo"], rise, next_rise)[1])
+        summarize(tally, figures, values, missing, rename)
+
+    # peak VDDO pin current, slow mode over full mode
+    fastest, slowest = max(peaks["fast"]), max(peaks["slow"])
+    values["i_peak_fast_ma"] = fastest * 1e3
+    values["i_peak_slow_ma"] = slowest * 1e3
+    if fastest <= 0:
+        missing["i_peak_ratio"] = f"the peak VDDO current with SLOW low is {fastest:.3g} A"
+    else:
+        values["i_peak_ratio"] = slowest / fastest
+    return values, missing
+
+
+def toggle_windows(wave, changes):
+    """(rise, fall, next rise) of each change's cycle and of the cycle after it; a change must
+    have its own cycle, and the next change must come at least one whole cycle later."""
+    rises, found = pwm_cycles(wave)
+    windows = []
+    last = None
+    for when, rising in changes:
+        earlier = np.nonzero(rises <= when)[0]
+        if not len(earlier):
+            raise MeasureError(f"SLOW changes at {when * 1e9:.4g} ns, before IN's first rise")
+        cycle = int(earlier[-1])
+        if last is not None and cycle < last + 2:
+            raise MeasureError(f"SLOW changes at {when * 1e9:.4g} ns in cycle {cycle}, less than "
+                               f"one whole cycle after the change in cycle {last}")
+        if cycle + 1 >= len(found):
+            raise MeasureError(f"the record ends before the cycle after the SLOW change at "
+                               f"{when * 1e9:.4g} ns is whole")
+        windows.append((when, rising, cycle, found[cycle], found[cycle + 1]))
+        last = cycle
+    return windows
+
+
+def measure_slow_toggle(wave, expected=20):
+    time = wave["time"]
+    changes = slow_changes(wave)
+    if not changes:
+        raise MeasureError("SLOW never changes (no crossing of VDDH/2)")
+    values = {"changes_seen": len(changes)}
+    missing = {}
+    if len(changes) != expected:
+        reason = f"SLOW changes {len(changes)} times, {expected} expected"
+        missing["changes_seen"] = missing["runt_pulses"] = missing["shoot_max_pct"] = reason
+        return values, missing
+
+    # crowbar share of every SG edge in the cycle of each change and the cycle after it
+    tally = Tally()
+    for when, rising, cycle, *pair in toggle_windows(wave, changes):
+        for offset, (rise, fall, next_rise) in enumerate(pair):
+            label = (f"cycle {cycle + offset}, SLOW {'rising' if rising else 'falling'} at "
+                     f"{when * 1e9:.4g} ns")
+            cycle_shoot(wave, rise, fall, next_rise, label, tally)
+    shares = [tally.result(name, max, 100) for name in ("shoot_rise_pct", "shoot_fall_pct")]
+    problems = [reason for value, reason in shares if value is None]
+    if problems:
+        missing["shoot_max_pct"] = problems[0]
+    else:
+        values["shoot_max_pct"] = max(value for value, _ in shares)
+
+    runts, _, _ = runt_count(time, supply(wave), wave["in"], wave["sg"])
+    if runts is None:
+        missing["runt_pulses"] = "SG never rises above VDDH/2 nor makes a partial excursion"
+    else:
+        values["runt_pulses"] = runts
     return values, missing
 
 
@@ -377,21 +545,18 @@ def partial_excursions(time, values, low, high):
     return partial
 
 
-def measure_wake(wave):
-    time, vddh = wave["time"], supply(wave)
+def runt_count(time, vddh, inputs_wave, outputs_wave, entries=()):
+    """(runts, pulses cut by power-down, SG pulses at VDDH/2); runts is None when SG neither passes
+    VDDH/2 nor makes a partial excursion."""
     low, half, high = 0.1 * vddh, 0.5 * vddh, 0.9 * vddh
-    inputs = pulses(time, wave["in"], half)
-    outputs = pulses(time, wave["sg"], half)
+    inputs = pulses(time, inputs_wave, half)
+    outputs = pulses(time, outputs_wave, half)
     if not inputs:
         raise MeasureError("IN never rises above VDDH/2")
 
-    values = {"sg_pulses": len(outputs)}
-    missing = {}
-
     # partial excursions are runts whatever their width; the rest are matched to IN by width at VDDH/2
-    partial = partial_excursions(time, wave["sg"], low, high)
+    partial = partial_excursions(time, outputs_wave, low, high)
     record_end = time[-1]
-    entries = crossings(time, wave["pd"], half, True)
     matched = set()
     runts, cut = len(partial), 0
     for start, end in outputs:
@@ -420,11 +585,22 @@ def measure_wake(wave):
         # an IN pulse still open at the end is taken as lasting to the end of the record
         width = (record_end if fall is None else fall) - rise
         runts += abs((end - start) - width) > RUNT_TOLERANCE
-    values["pd_cut_pulses"] = cut
-    if outputs or partial:
-        values["runt_pulses"] = int(runts)
-    else:
+    if not outputs and not partial:
+        return None, cut, 0
+    return int(runts), cut, len(outputs)
+
+
+def measure_wake(wave):
+    time, vddh = wave["time"], supply(wave)
+    entries = crossings(time, wave["pd"], vddh / 2, True)
+    runts, cut, count = runt_count(time, vddh, wave["in"], wave["sg"], entries)
+
+    values = {"sg_pulses": count, "pd_cut_pulses": cut}
+    missing = {}
+    if runts is None:
         missing["runt_pulses"] = "SG never rises above VDDH/2 nor makes a partial excursion"
+    else:
+        values["runt_pulses"] = runts
 
     values["clamp_crowbar_pc"] = crowbar_charge(time, wave["i_pch"], wave["i_clamp"],
                                                 time[0], time[-1]) * 1e12
@@ -449,11 +625,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a bench from its saved waveforms.")
     parser.add_argument("bench", choices=sorted(REQUIRED))
     parser.add_argument("--dir", help="run folder holding BENCH.dat (default: $SIGNOFF_DIR)")
-    parser.add_argument("--settle", type=int, default=2, help="switching cycles left to settle")
-    parser.add_argument("--cycles", type=int, default=8, help="switching cycles measured")
+    parser.add_argument("--settle", type=int, default=2,
+                        help="switching cycles left to settle (slow: in each mode)")
+    parser.add_argument("--cycles", type=int,
+                        help="switching cycles measured (default 8; slow: in each mode, default 3)")
+    parser.add_argument("--changes", type=int, default=20, help="SLOW changes that slow_toggle expects")
     args = parser.parse_args(argv)
-    if args.settle < 0 or args.cycles < 1:
-        parser.error("--settle must be 0 or more and --cycles 1 or more")
+    if args.cycles is None:
+        args.cycles = 3 if args.bench == "slow" else 8
+    if args.settle < 0 or args.cycles < 1 or args.changes < 1:
+        parser.error("--settle must be 0 or more, --cycles and --changes 1 or more")
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -466,6 +647,10 @@ def main(argv=None):
         wave = read_waveform(path, REQUIRED[args.bench])
         if args.bench == "switching":
             values, missing = measure_switching(wave, args.settle, args.cycles)
+        elif args.bench == "slow":
+            values, missing = measure_slow(wave, args.settle, args.cycles)
+        elif args.bench == "slow_toggle":
+            values, missing = measure_slow_toggle(wave, args.changes)
         elif args.bench == "powerdown":
             values, missing = measure_powerdown(wave)
         else:
