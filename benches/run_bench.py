@@ -12,7 +12,7 @@ import measure
 import probes
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ("switching", "wake")
+BENCHES = ("switching", "wake", "slow", "slow_toggle")
 MARKER = re.compile(r"\*\s*probes:\s*(\S+)\s*(.*)")
 LOG_ERRORS = re.compile(r"(?i)^\s*(error|fatal)\b|\berror:|timestep too small|simulation\(s\) aborted|"
                         r"no such vector|is not available|unknown subckt|could not find|can't find|unable to open|"
