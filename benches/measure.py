@@ -446,7 +446,7 @@ def measure_slow_toggle(wave, expected=20):
     missing = {}
     if len(changes) != expected:
         reason = f"SLOW changes {len(changes)} times, {expected} expected"
-        missing["changes_seen"] = missing["runt_pulses"] = missing["shoot_max_pct"] = reason
+        missing["runt_pulses"] = missing["shoot_max_pct"] = reason
         return values, missing
 
     # crowbar share of every SG edge in the cycle of each change and the cycle after it
