@@ -63,10 +63,21 @@ pytest:
 # gate: the drawn blocks and the macro must pass, the driver may stay open on what signoff/pending
 # lists
 PASSING := astgate_core astgate_schmitt astgate_pdctl astgate_driver
+CONFIGS := $(PASSING) astgate
 
+# the five runs start together, so the short runs of the blocks and the macro (7 s to 30 s each
+# alone, three to six tools at once) overlap one another and the driver's; each run writes its own
+# log and errors, printed in turn once every run has ended, and each verdict is still the last
+# line of its log
 check: netlist layout build/layout/astgate_driver.lef pytest rules flow
-	@for config in $(PASSING) astgate; do \
-	  signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
+	@rm -f $(CONFIGS:%=build/signoff_%.log) $(CONFIGS:%=build/signoff_%.err)
+	@for config in $(CONFIGS); do \
+	  { signoff run signoff/$$config.toml > build/signoff_$$config.log 2> build/signoff_$$config.err; \
+	    echo "signoff run of $$config ended, exit status $$?"; } & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run signoff/$$config.toml:"; cat build/signoff_$$config.log build/signoff_$$config.err; \
 	done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; \
 	status=0; \
@@ -118,12 +129,12 @@ model-sweep: netlist layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/tt
 	python3 model/sweep.py $(MODEL_TT)/model_params.json --record build/model/sweep.txt --plot doc/model_sweep.png
 
-# signoff sim exits 1 on a missed model_delay row, which says nothing of the law, so the check runs
-# on whatever parameters the bench wrote, and fails when it wrote none
+# the threshold law alone at tt, from the model bench's law part; the check fails when the bench
+# wrote no parameters
 law-check: netlist layout
 	rm -rf build/law
-	-signoff sim $(CONFIG) model --corner tt --samples 0 --out build/law
-	python3 model/law_check.py build/law/spec/model/tt/model_params.json
+	-signoff sim $(CONFIG) law --corner tt --samples 0 --out build/law
+	python3 model/law_check.py build/law/spec/law/tt/model_params.json
 
 clean:
 	rm -rf build spec
