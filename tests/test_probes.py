@@ -132,8 +132,8 @@ def test_roles_match_the_schematic_core_that_make_netlist_writes():
     assert path.is_file(), f"{path} is missing: run make netlist first"
     found = probes.find(path.read_text(), str(path))
     assert widths(found) == {role: round(width / UM, 6) for role, (_, _, width) in probes.ROLES.items()}
-    assert names(found, "pch") == ["xout.xm1"]
-    assert names(found, "nch") == ["xout.xm2"]
+    assert names(found, "pch") == ["xout.xm1", "xout.xm4"]
+    assert names(found, "nch") == ["xout.xm2", "xout.xm5"]
     assert names(found, "clamp") == ["xout.xm3"]
 
 
