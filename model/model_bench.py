@@ -298,9 +298,9 @@ def bench(law_only=False):
     if law_only:
         params = {"corner": corner, "vdd": vdd, "temp": temperature, "commit": commit(), "law": law}
         (folder / PARAMS).write_text(json.dumps(params, indent=1) + "\n")
-        figures = astgate_model.law_figures(law)
+        fitted = astgate_model.law_figures(law)
         for name in ("vth0_v", "range_v", "vtl_v"):
-            print(f"law_{name} = {figures[name]:.6g}")
+            print(f"law_{name} = {fitted[name]:.6g}")
         print(f"law_residual_mv = {law['residual_mv']:.6g}")
         return
 
