@@ -7,8 +7,9 @@ SG13G2. It drives the gate of a 2 mm by 0.45 um sg13_hv nMOS switch rail to rail
 trigger whose upper threshold VTH is set by a control voltage VPX, after "CBiCMOS Driver for
 Switching Power MOSFET Transistors" (Section 4, Figure 3). A power-down pin gates the input and
 clamps the switch gate low. Every device is sg13_hv MOS on one 3.3 V supply. The whole macro is
-drawn, with its LEF. The table of electrical characteristics simulates its blocks as drawn and
-extracted (run G), and every other figure names the run that made it.
+drawn, with its LEF. A SLOW pin drives a third of the output stage alone, for gentler edges at
+light load. The table of electrical characteristics simulates its blocks as drawn and extracted
+(run J), and every other figure names the run that made it.
 
 Pins
 ----
@@ -71,6 +72,10 @@ Block diagram
     PD ----------------------->+-- CLAMP --------------------> nog: AND ---CG--> out: clamp ----+
                                            |<------------------ astgate_core ------------------>|
 
+    in astgate_core, SLOW gates the second stage of each chain for segment B:
+    SLOW --> FAST, SLOWD --> predrv: PAB = NOR(PAN, SLOWD) --> nog: NAND --PGB--> out: pMOS B
+                             predrv: NBB = NAND(NBN, FAST) --> nog: NOR  --NGB--> out: nMOS B
+
 The input stage is a NOR of IN and HOLD with a series pMOS pair beside its IN pMOS. The pair's upper
 device is gated by VPX and its lower device by the trigger's output, so the pair adds pull-up on a
 rising input only and raises VTH as VPX falls. VTL is the plain stage threshold. The arming latch in
@@ -78,6 +83,14 @@ pdctl is reset by PD and set only by a low of S, so a release during a PWM high 
 Both predriver chains run in parallel from DRV, and the final NAND (PG) and NOR (NG) each wait for the
 opposite output gate to be sensed off before turning their device on. The clamp's gate is CLAMP and
 PG sensed high, so the clamp never fights the output pMOS.
+
+The output stage is two segments on one SG strap: segment A (90 um pMOS, 50 um nMOS) and segment B
+(210 um and 100 um), each with its own final NAND and NOR. SLOW low drives both. SLOW high holds
+B's pMOS gate PGB at VDDH and its nMOS gate NGB at VSS through B's own final stages, because SLOW
+enters one stage earlier, in the predriver's second stage for B. The interlock senses both
+segments: no pMOS segment turns on while either nMOS gate is sensed on, no nMOS segment while
+either pMOS gate is, and the clamp waits for both pMOS gates. SLOW needs no synchroniser, since a
+segment joins or leaves only through its own interlocked final stages.
 
 Operating conditions
 --------------------
@@ -131,12 +144,15 @@ Electrical characteristics
 
 Minimum and maximum are taken over the five corners and, where the conditions say so, over the
 fixed-seed mismatch samples at each corner, with the corner of each named. Typical is the tt value
-(for rows judged only with mismatch, the median of the tt samples). Every value comes from run G,
-``bash .ci/run`` on a fresh clone of commit 3971fdf, whose ``make check`` runs ``signoff run`` on each
-configuration (29.4 minutes in all on 8 cores). Rows marked extracted blocks simulate the
-Schmitt trigger, the power-down control and the core each as extracted from its own layout, with its
-wiring capacitance; the straps between the blocks are in the macro's own run only (macro delay
-1.681 ns at ss_hot against 1.664 ns here). The core edge time simulates the core alone.
+(for rows judged only with mismatch, the median of the tt samples). Every value comes from run J,
+``bash .ci/run`` on a fresh clone of commit ea548df, whose ``make check`` runs ``signoff run`` on each
+configuration (30.3 minutes in all on 8 cores), except the model's delay, which comes from run K
+(``signoff sim signoff/astgate.toml model`` at each corner on commit 7dc8721, after a fix of the
+model bench that had stopped it in run J). SLOW is low in every row of the table. Rows marked
+extracted blocks simulate the Schmitt trigger, the power-down control and the core each as
+extracted from its own layout, with its wiring capacitance; the straps between the blocks are in
+the macro's own run only (macro delay 1.790 ns at ss_hot against 1.770 ns here). The core edge
+time simulates the core alone.
 
 .. include:: datasheet_table.rst
 
@@ -298,7 +314,7 @@ longest that it swallows, reaches the switch gate part way. The switch then cond
 saturation with the full drain voltage across it, which heats it and draws a current spike from
 the regulator's input. The table gives both edges of that band from single input pulses swept
 from 0.1 ns to 1.5 ns in 50 ps steps (widths at the pin's 50 % points, 0.25 ns edges), with every
-block extracted (run G, bench pulses). A pulse is swallowed when SG stays within 0.5 V of its rail,
+block extracted (run J, bench pulses, SLOW low). A pulse is swallowed when SG stays within 0.5 V of its rail,
 and whole when SG passes from 10 % to 90 % of VDDH and back.
 
 .. list-table::
@@ -310,33 +326,60 @@ and whole when SG passes from 10 % to 90 % of VDDH and back.
      - Low pulse: longest swallowed (ns)
      - Low pulse: shortest whole (ns)
    * - tt
-     - 0.40
+     - 0.45
      - 0.70
      - 0.45
-     - 0.60
+     - 0.65
    * - ss_hot
-     - 0.55
-     - 0.90
+     - 0.60
+     - 0.95
      - 0.70
-     - 0.85
+     - 0.95
    * - ff_cold
      - 0.35
-     - 0.55
+     - 0.60
      - 0.30
      - 0.45
    * - sf_cold
      - 0.45
-     - 0.70
+     - 0.75
      - 0.45
-     - 0.55
+     - 0.60
    * - fs_hot
-     - 0.50
-     - 0.85
+     - 0.55
+     - 0.90
      - 0.65
-     - 0.80
+     - 0.85
 
-The modulator should therefore give no high pulse shorter than 0.9 ns and no low pulse shorter than
-0.85 ns, or skip such a pulse whole. At 100 MHz that allows duties from 9 % to 91 %.
+The modulator should therefore give no high pulse shorter than 0.95 ns and no low pulse shorter
+than 0.95 ns, or skip such a pulse whole. At 100 MHz that allows duties from 9.5 % to 90.5 %. With
+SLOW high the edges are slower and the band has not been swept (see Not characterised).
+
+Slow-edge mode
+--------------
+
+With SLOW high only segment A switches, about a third of each output device, so the edges at SG
+are slower and the peak currents in VDDO, VSSO and the switch node are less than half of the full
+mode's. The driver energy falls by about 13 pJ a cycle, because segment B's gates no longer switch.
+The table compares both modes from one run of the bench slow at each corner (run J): five cycles
+with SLOW low, then five with SLOW high, the first two of each left to settle. The peak VDDO current
+with SLOW high is 0.386 (ss_hot) to 0.462 (ff_cold) of the full mode's at the same corner, against
+a bound of 0.5. Energy is stated at tt.
+
+.. include:: datasheet_modes.rst
+
+.. figure:: slow_modes_tt.png
+
+   SG and the VDDO pin current over one PWM cycle in each mode at tt, every block extracted. Run J,
+   bench slow; drawn by doc/plot_slow.py.
+
+SLOW may change at any time. A change during an SG edge makes that edge part fast and part slow, and
+never makes a runt or a crowbar path, because segment B joins or leaves through its own final
+stages under the interlock. In the bench slow_toggle SLOW changes 20 times at each corner, rising
+and falling at ten phases of the 100 MHz cycle (1.1 ns to 2.1 ns and 6.1 ns to 7.1 ns after the
+PWM edge, 0.25 ns apart), six to nine of them inside an SG edge. No runt was found at any corner,
+and the worst shoot-through of any edge from the cycle of a change to the next is 0.084 % at
+ff_cold (run K).
 
 Power-down and wake
 -------------------
@@ -379,9 +422,9 @@ Layout
    astgate_driver as built by ``make layout``, drawn by doc/plot_layout.py. doc/layout.rst
    describes it.
 
-The macro measures 152.8 um by 55.7 um, 8515 um2 (run G), with the Schmitt trigger (332 um2) and
-the power-down control (421 um2) in a column at its left and the core (6534 um2) beside them. IN,
-VPX and PD are Metal3 pins on the left edge, SG an 11.8 um Metal5 pin on the right edge, VDDH and
+The macro measures 220.7 um by 65.5 um, 14458 um2 (run J), with the Schmitt trigger (332 um2) and
+the power-down control (421 um2) in a column at its left and the core (12132 um2) beside them. IN,
+VPX, PD and SLOW are Metal3 pins on the left edge, SG a 15.2 um Metal5 pin on the right edge, VDDH and
 VDDO Metal2 and Metal3 rails along the top edge, and VSS and VSSO along the bottom edge, each 4 um
 wide. ``make layout`` writes the LEF (build/layout/astgate_driver.lef, CLASS BLOCK) for the
 regulator's floorplan. The output nMOS stands apart from every other substrate tie inside its own
@@ -459,10 +502,12 @@ Not characterised
   in doc/corners.rst add vsw = 3.6 V at ss_hot).
 - Wiring between the macro and the switch, and the switch's own gate wiring.
 - The macro's figures other than the delay on its own extraction from the top cell; every other
-  figure simulates the three blocks extracted one by one, without the 17 um to 41 um straps between
+  figure simulates the three blocks extracted one by one, without the straps of up to 56 um between
   them.
 - Mismatch of the delays other than the rise-to-fall difference, and mismatch of the model.
 - Measured jitter, supply noise and substrate coupling from the switch.
 - Electromigration and self-heating of the output rails beyond the current-density rule of
   doc/layout.rst.
 - The level shifters between astgate_seq and the macro.
+- With SLOW high: power-down and wake, the short-pulse band, mismatch and the crossing corners.
+  Every such bench ties SLOW low.

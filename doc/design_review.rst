@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the requirements and the
 plan, each working concrete failing cases through it. A second reading of the plan and the
-specification added case S1, a reading before the core was drawn added R12 to R16, and a reading of
+specification added case S1, the slow mode's first cut added S2, a reading before the core was drawn added R12 to R16, and a reading of
 the model, logic and datasheet added R17 to R22. The time of run G in CI added R27, numbered as in the review of the whole macro drawn. Each line
 gives the failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its state. The runs named are these:
@@ -39,6 +39,15 @@ it, and its state. The runs named are these:
      - ``bash .ci/run`` (``make check``, with the five configurations started together) on a fresh
        clone of commit 9ee83b1, with an empty HOME
      - as run G
+   * - J
+     - ``bash .ci/run`` on a fresh clone of commit ea548df, with an empty HOME (30 min 16 s on 8
+       cores, two of them busy with other simulations throughout)
+     - every block drawn and extracted with the segmented output stage and the SLOW pin, the macro
+       extracted from its top cell, all five planted faults
+   * - K
+     - ``signoff sim signoff/astgate.toml model`` and ``slow_toggle`` at each of the five corners on
+       commit 66fc0ba with the model bench's fix of commit 7dc8721
+     - as run J
 
 .. list-table::
    :header-rows: 1
@@ -248,11 +257,30 @@ it, and its state. The runs named are these:
      - The slow mode's planted fault (segment B's NOR ignores the sensed PG) cannot show with SLOW
        high.
      - serious
-     - The fault is to be aimed at shoot_fall with SLOW low and patched into the schematic and the
-       layout together.
-     - The faults group, once the slow mode is built.
-     - Open. The slow-edge mode is not built yet; signoff/pending lists slow_mode and
-       slow_mode_fault.
+     - tests/faults/segment_b_sense_ignored.patch ties the PGON inputs of B's NOR (M26 to VSS, M28
+       to VSS) in cells/astgate_nog.sch and layout/astgate_core.tcl together, with
+       ``build = "make netlist layout"``, so LVS still matches, and it is aimed at the locked row
+       shoot_fall, whose bench ties SLOW low.
+     - The faults group of the whole run.
+     - Fixed. Caught in run J: shoot_fall reads 12.1 % to 16.5 % (ff_cold) against the 5 %
+       limit, where the clean driver reads at most 0.084 %.
+   * - S2
+     - With SLOW as a third input of B's final stages (a NAND3 for PGB and a NOR3 for NGB, three
+       stacked devices 1.5 times as wide), the core alone on its schematic took 0.23 ns more on the
+       rising edge and 0.16 ns more on the falling edge at ss_hot, and 5.8 pJ more at tt, which
+       would leave the driver near 1.90 ns against 2.0 ns and near 36 pJ against 36 pJ before
+       extraction.
+     - serious
+     - SLOW enters one stage earlier, in the predriver's second stage (PAB = NOR(PAN, SLOWD), NBB =
+       NAND(NBN, FAST)), whose devices are about a tenth as wide, and B's final stages stay
+       two-input. A segment held off still has its pMOS gate at VDDH and its nMOS gate at VSS from
+       its own final stage, and it joins or leaves only through that stage under the interlock,
+       whose sense gates (NGOFF, PGON and the clamp's PGHIN) take both segments. doc/failures.rst
+       records the first cut.
+     - delay_rise, delay_fall and energy, the slow rows, slow_toggle_runts and slow_toggle_shoot.
+     - Fixed. Extracted, the driver's delays at ss_hot are 1.725 ns rising and 1.770 ns
+       falling and its energy at tt 33.0 pJ (run J); every slow row holds at every corner (runs
+       J and K).
    * - R21
      - The runt count took SG's width at 10 % of VDDH against IN's at VDDH/2, so a whole pulse with
        slow edges counted as a runt and a partial pulse (SG to 1.24 V and back) did not.

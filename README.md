@@ -9,7 +9,7 @@ pin gates the input and clamps the switch gate low. Every device is sg13_hv MOS 
 
 The whole macro is drawn in Magic, one Tcl script a cell: the Schmitt input, the power-down control
 and the core (predriver, non-overlap generator and output stage) as blocks, and astgate_driver as the
-top cell that places and joins them and carries the eight ports and the LEF. Each block and the macro
+top cell that places and joins them and carries the nine ports and the LEF. Each block and the macro
 pass the kit's DRC and LVS, and every bench simulates the blocks as extracted, with their wiring
 capacitance. The macro's own bench simulates it as extracted from its top cell, wiring between the
 blocks included.
@@ -50,82 +50,90 @@ only on a rising input and raises VTH as VPX falls. VTL is the plain stage thres
 in pdctl is reset by PD and set only by a real low of S, so a release during a PWM high withholds that
 pulse. Both predriver chains run in parallel from DRV, and the final NAND (PG) and NOR (NG) each wait
 for the opposite output gate to be sensed off before turning their device on. The clamp's gate is
-CLAMP and PG sensed high, so the clamp never fights the output pMOS.
+CLAMP and PG sensed high, so the clamp never fights the output pMOS. The output stage is two
+segments on one SG strap, A (90 um pMOS, 50 um nMOS) and B (210 um, 100 um). SLOW high holds B off
+through its own final stages, since SLOW gates the second predriver stage of B's chains, and the
+interlock senses both segments' gates, so SLOW may change at any time.
 
 ## Results
 
 Figures at the five corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 100 C, ff_cold
 3.6 V 0 C, sf_cold 3.0 V 0 C, fs_hot 3.0 V 100 C), worst corner first. Rows with mismatch hold in
-every sample. The column of run G has every block drawn and extracted, the column of run B the core
-extracted with the Schmitt and pdctl schematic, and the column of run A the first cut, all
-schematic with estimated wire loads.
+every sample. The column of run J has every block drawn and extracted with the output stage in two
+segments under SLOW (SLOW low in every row of the specification), and the column of run G the
+same blocks before the split.
 
 | Run | Command | Sources | Netlist |
 |---|---|---|---|
 | A | `signoff run signoff/astgate.toml` | commit 44e9223 | all schematic (7.1 minutes on 8 cores) |
 | B | `signoff run signoff/astgate.toml` | commit 670b288 | core extracted, Schmitt and pdctl schematic (8.7 minutes on 8 cores) |
-| C | `signoff run signoff/astgate_core.toml` | commit 670b288 | core alone, extracted (16 s); SIGNOFF PASS |
-| D | `signoff run signoff/astgate.toml`, then the same for astgate_core | commit 6f43414 | as B, with the model, logic, flow and every planted fault (13.0 minutes on 8 cores); SIGNOFF OPEN, and SIGNOFF PASS for the core (14 s) |
+| D | `signoff run signoff/astgate.toml`, then the same for astgate_core | commit 6f43414 | as B, with the model, logic, flow and every planted fault (13.0 minutes on 8 cores) |
 | E | `make model-sweep` | commit 6f43414 | the model bench at tt and the PWM sweep of the model |
-| G | `bash .ci/run` (`make check`, a `signoff run` of all five configurations) on a fresh clone with an empty HOME, 29 min 26 s on 8 cores | commit 3971fdf | every block drawn and extracted, the macro extracted from its top cell, every planted fault; SIGNOFF PASS for the core, Schmitt, pdctl and macro, SIGNOFF OPEN for the driver |
+| G | `bash .ci/run` on a fresh clone with an empty HOME, 29 min 26 s on 8 cores | commit 3971fdf | every block drawn and extracted, the macro extracted from its top cell, every planted fault; SIGNOFF PASS for the core, Schmitt, pdctl and macro, SIGNOFF OPEN for the driver |
 | H | `make law-check` | commit 3971fdf | the model bench at tt on the extracted blocks |
+| I | `bash .ci/run` on a fresh clone with an empty HOME, 26 min 11 s on 8 cores | commit 9ee83b1 | as G, with the shorter threshold triangles and the five configurations started together |
+| J | `bash .ci/run` on a fresh clone with an empty HOME, 30 min 16 s on 8 cores with two cores busy with other simulations | commit ea548df | the segmented output stage and SLOW, every block drawn and extracted, five planted faults; SIGNOFF PASS for the core, Schmitt, pdctl and macro; the driver's run ended SIGNOFF FAIL only because the model bench stopped on a fault of its own script (fixed in 7dc8721) |
+| K | `signoff sim signoff/astgate.toml model` and `slow_toggle` at each corner | commit 7dc8721 | as J |
 
-| Figure | Limit | Every block extracted (run G) | Core extracted (run B) | Schematic (run A) |
-|---|---|---|---|---|
-| PWM cycles reproduced rail to rail, of 8 | at least 8 | 8, every corner | 8, every corner | 8, every corner |
-| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.480 ns, ss_hot | 0.480 ns, ss_hot | 0.500 ns, ss_hot |
-| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.353 ns, ss_hot | 0.353 ns, ss_hot | 0.360 ns, ss_hot |
-| propagation delay, rising | at most 2.0 ns | 1.664 ns, ss_hot | 1.661 ns, ss_hot | 1.372 ns, ss_hot |
-| propagation delay, falling | at most 2.0 ns | 1.647 ns, ss_hot | 1.715 ns, ss_hot | 1.600 ns, ss_hot |
-| rise-to-fall delay difference | at most 0.5 ns | 0.085 ns, sf_cold | 0.054 ns, ss_hot | 0.228 ns, ss_hot |
-| the same, 20 mismatch samples at each corner | at most 0.5 ns | 0.090 ns, sf_cold sample 1 | 0.066 ns, ss_hot sample 8 | 0.238 ns, ss_hot sample 19 |
-| shoot-through, rising edge | at most 5 % | 0.0006 %, ff_cold | 0.0006 %, ff_cold | 0.085 %, ff_cold |
-| shoot-through, falling edge | at most 5 % | 0.134 %, ff_cold | 0.134 %, ff_cold | 0.687 %, ff_cold |
-| driver energy per cycle | at most 36 pJ at tt | 30.2 pJ, tt | 30.1 pJ, tt | 30.7 pJ, tt |
-| VTH range, VPX 0 to VDDH, 30 samples | at least 0.4 V | 0.779 V, fs_hot sample 21 | 0.756 V, fs_hot sample 23 (schematic) | 0.756 V, fs_hot sample 23 |
-| VDDH less the highest VTH at 3.0 V, 30 samples | at least 0.5 V | 0.834 V, sf_cold sample 9 | 0.875 V, sf_cold sample 1 (schematic) | 0.875 V, sf_cold sample 1 |
-| VTL spread over VPX, 30 samples | at most 0.1 V | 7.2 mV, ff_cold sample 19 | 6.7 mV, ff_cold sample 17 (schematic) | 6.7 mV, ff_cold sample 17 |
-| SG through power-down and wake, PWM low | at most 0.5 V | 1.5 mV, ff_cold | 1.5 mV, ff_cold | 2.5 mV, ff_cold |
-| wake edge delay, 5 ns after release | at most 2.0 ns | 1.663 ns, ss_hot | 1.660 ns, ss_hot | 1.371 ns, ss_hot |
-| power-down supply current at 100 C | at most 1 uA (stretch) | 0.127 uA, ff_cold | 0.122 uA, ff_cold | 0.128 uA, ff_cold |
-| runt pulses at SG on wake and power-down entry (own row) | none | 0, every corner (runts at VDDH/2 and partial excursions) | 0, every corner | 0, every corner |
-| switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed | 14.65 pC, missed | 14.65 pC, missed |
-| band of high input pulses reaching SG part way (own row) | reported | 0.20 ns (ff_cold) to 0.35 ns (ss_hot, fs_hot) | | |
-| band of low input pulses reaching SG part way (own row) | reported | 0.10 ns (sf_cold) to 0.15 ns | | |
-| core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.480 ns, ss_hot | 0.480 ns, ss_hot (run C) | |
-| Schmitt alone, VTH range (schmitt_vth_range) | at least 0.4 V | 0.818 V, ss_hot | | |
-| pdctl alone, S to DRV delay (own row pdctl_delay) | at most 0.15 ns | 0.143 ns, ss_hot | | |
-| pdctl alone, function errors through power-down and wake (own row) | none | 0, every corner | | |
-| macro extracted from its top cell, worse delay (macro_delay) | at most 2.0 ns | 1.681 ns, ss_hot (rising; falling 1.662 ns) | | |
-| area: Schmitt, pdctl, core, macro | reported | 332, 421, 6534 and 8515 um2 | core 6534 um2 | |
-| model's delay against the transistors, worse edge | at most 15 % | 0.59 %, fs_hot | 0.83 %, fs_hot (run D) | |
-| logic bench and reset test: failures, unknown outputs | none | 0 and 0 | 0 and 0 (run D) | |
-| sequencer's flow: setup slack (slow), hold slack (fast), 5 % derate | at least 0 | 0.274 ns and 0.124 ns | the same (run D) | |
-| sequencer's flow: routing violations | none | 0 | 0 (run D) | |
-| replay of the pdctl view against the transistor cell (own row, tt) | no mismatch | 0 of 320 vectors | 0 of 320 vectors (run D) | |
+| Figure | Limit | Segmented, every block extracted (run J) | Before the split (run G) |
+|---|---|---|---|
+| PWM cycles reproduced rail to rail, of 8 | at least 8 | 8, every corner | 8, every corner |
+| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.491 ns, ss_hot | 0.480 ns, ss_hot |
+| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.365 ns, ss_hot | 0.353 ns, ss_hot |
+| propagation delay, rising | at most 2.0 ns | 1.725 ns, ss_hot | 1.664 ns, ss_hot |
+| propagation delay, falling | at most 2.0 ns | 1.770 ns, ss_hot | 1.647 ns, ss_hot |
+| rise-to-fall delay difference | at most 0.5 ns | 0.057 ns, ff_cold | 0.085 ns, sf_cold |
+| the same, 20 mismatch samples at each corner | at most 0.5 ns | 0.062 ns, ff_cold sample 12 | 0.090 ns, sf_cold sample 1 |
+| shoot-through, rising edge | at most 5 % | 0.0027 %, ff_cold | 0.0006 %, ff_cold |
+| shoot-through, falling edge | at most 5 % | 0.084 %, ff_cold | 0.134 %, ff_cold |
+| driver energy per cycle | at most 36 pJ at tt | 33.0 pJ, tt | 30.2 pJ, tt |
+| VTH range, VPX 0 to VDDH, 30 samples | at least 0.4 V | 0.779 V, fs_hot sample 21 | 0.779 V, fs_hot sample 21 |
+| VDDH less the highest VTH at 3.0 V, 30 samples | at least 0.5 V | 0.833 V, sf_cold sample 9 | 0.834 V, sf_cold sample 9 |
+| VTL spread over VPX, 30 samples | at most 0.1 V | 7.1 mV, ff_cold sample 19 | 7.2 mV, ff_cold sample 19 |
+| SG through power-down and wake, PWM low | at most 0.5 V | 1.9 mV, ff_cold | 1.5 mV, ff_cold |
+| wake edge delay, 5 ns after release | at most 2.0 ns | 1.724 ns, ss_hot | 1.663 ns, ss_hot |
+| power-down supply current at 100 C | at most 1 uA (stretch) | 0.127 uA, ff_cold | 0.127 uA, ff_cold |
+| runt pulses at SG on wake and power-down entry (own row) | none | 0, every corner | 0, every corner |
+| switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed | 14.65 pC, missed |
+| band of high input pulses reaching SG part way (own row) | reported | 0.25 ns (tt, ff_cold) to 0.35 ns (ss_hot, fs_hot) | 0.20 ns to 0.35 ns |
+| band of low input pulses reaching SG part way (own row) | reported | 0.15 ns (ff_cold, sf_cold) to 0.25 ns (ss_hot) | 0.10 ns to 0.15 ns |
+| SLOW high: SG rise time (own row) | at most 2.0 ns | 1.385 ns, ss_hot | |
+| SLOW high: SG fall time (own row) | at most 2.0 ns | 0.849 ns, ss_hot | |
+| SLOW high: delay, rising (own row) | at most 3.0 ns | 2.291 ns, ss_hot | |
+| SLOW high: delay, falling (own row) | at most 3.0 ns | 2.076 ns, ss_hot | |
+| SLOW high: shoot-through, rising and falling edge (own rows) | at most 5 % | 0.0083 % and 0.067 %, ff_cold | |
+| SLOW high: peak VDDO current over the full mode's (own row) | at most 0.5 | 0.462, ff_cold (26.2 mA against 56.7 mA) | |
+| SLOW high: driver energy per cycle (own row, tt) | at most 24 pJ | 20.1 pJ | |
+| SLOW toggled at ten phases, rising and falling: runts (own row) | none | 0, every corner (run K) | |
+| the same: worst shoot-through around a change (own row) | at most 5 % | 0.084 %, ff_cold (run K) | |
+| core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.491 ns, ss_hot | 0.480 ns, ss_hot |
+| Schmitt alone, VTH range (schmitt_vth_range) | at least 0.4 V | 0.818 V, ss_hot | 0.818 V, ss_hot |
+| pdctl alone: S to DRV delay, function errors (own rows) | at most 0.15 ns, none | 0.143 ns, 0 | 0.143 ns, 0 |
+| macro extracted from its top cell, worse delay (macro_delay) | at most 2.0 ns | 1.790 ns, ss_hot (falling; rising 1.748 ns) | 1.681 ns, ss_hot |
+| area: Schmitt, pdctl, core, macro | reported | 332, 421, 12132 and 14458 um2 | 332, 421, 6534 and 8515 um2 |
+| model's delay against the transistors, worse edge of both modes | at most 15 % | 0.46 %, fs_hot (run K) | 0.59 %, fs_hot |
+| logic bench and reset test: failures, unknown outputs | none | 0 and 0 | 0 and 0 |
+| sequencer's flow: setup slack (slow), hold slack (fast), 5 % derate | at least 0 | 0.274 ns and 0.124 ns | the same |
+| sequencer's flow: routing violations | none | 0 | 0 |
+| replay of the pdctl view against the transistor cell (own row, tt) | no mismatch | 0 | 0 |
 
-The wiring between the blocks is what the macro's own run adds: its delays at ss_hot are 1.681 ns
-rising and 1.662 ns falling, against 1.664 ns and 1.647 ns for the same blocks extracted one by one
-in the driver's run, so the straps between them add 17 ps and 15 ps (10 ps on each edge at tt). The
-falling delay at ss_hot fell from 1.715 ns in run D to 1.647 ns because the pdctl's NAND pull-up
-grew once the block was drawn (doc/failures.rst). The extracted macro holds 669 fF of wiring
-capacitance in all.
+The split costs the full mode 61 ps on the rising and 123 ps on the falling delay at ss_hot and
+2.8 pJ at tt, against run G. The delay margin left at ss_hot is 0.23 ns in the driver's run and
+0.21 ns in the macro's own (1.790 ns). SLOW enters the predriver's second stage for segment B,
+not B's final stages, which kept that cost down (doc/failures.rst, doc/design_review.rst S2). The
+core has grown from 6534 um2 to 12132 um2 with the second segment's gates and their tracks, drawn
+in the same one-row style; the macro's longest strap between blocks is now the HOLD track, 56 um.
 
-The planted faults are caught in run G: the interlock fault, tied in the layout and the schematic
-alike, reads shoot_rise 37.5 % to 43.5 %; the output nMOS drawn without its substrate ties fails
-the drc item of the core on LU.b; the VPX branch halved in the Schmitt's schematic and layout
-together (LVS still matches) moves the law that `make law-check` fits to the extracted Schmitt to
-VTH(0) 1.786 V and a range of 0.606 V, which it rejects; and the arming latch set while S is high
-reads 1887 failures in the logic bench. Clean,
-`make law-check` fits VTH(0) 2.230 V and a range of 1.051 V at tt (run H), within 0.1 V of the
-typical 2.19 V and 1.01 V.
+The planted faults are caught in run J: the interlock fault, the NG sense of both PG stages tied
+high in the layout and the schematic alike, reads shoot_rise 26.3 % to 34.6 %; segment B's NOR
+ignoring the sensed PG (SLOW low) reads shoot_fall 12.1 % to 16.5 %; the VPX branch halved in the
+Schmitt's schematic and layout together is rejected by `make law-check`; the arming latch set
+while S is high reads 1887 failures in the logic bench; and in the core's own run, both output
+nMOS drawn without their substrate ties fail drc on LU.b.
 
-Other figures of run B at tt: delays 1.187 ns rising and 1.186 ns falling, dead times at the
-output gates 177 ps on the rising edge and 151 ps on the falling edge (ss_hot 254 ps and 223 ps),
-and clamp crowbar charge under 1e-4 pC at every corner. The crossing corners (slow and cold, fast
-and hot at low supply, passives against transistors, and the switch drain at 3.6 V) are recorded
-in doc/corners.rst, every row met, on the netlists of run B; they have not been rerun with the
-Schmitt and pdctl drawn.
+The crossing corners (slow and cold, fast and hot at low supply, passives against transistors, and
+the switch drain at 3.6 V) are recorded in doc/corners.rst, every row met, on the netlists of run
+B; they have not been rerun with the blocks drawn.
 
 The switch-gate charge misses the project's own bound of 15 pC. The bound came from a hand
 estimate of 5.5 pF for the switch, and three recorded attempts in doc/gate_charge/ (the switch
@@ -133,6 +141,10 @@ alone under an ideal ramp, a hand calculation from the kit's model parameters, a
 fingering and drain load), named in the row's out_of_reach, show that the kit's model of the
 specified switch takes 14.66 pC on its own. The figure belongs to the load and not to the driver,
 and the row stays open in signoff/pending.
+
+![SG in both modes at tt](doc/slow_modes_tt.png)
+
+SG and the VDDO current over one cycle in each mode at tt (run J), drawn by doc/plot_slow.py.
 
 ![switching at tt](doc/switching_tt.png)
 
