@@ -249,62 +249,91 @@ control and the core into the switch. Each stage has an intrinsic delay and a sl
 simulation of that block alone, and passes its output slope to the next. The model bench then
 simulates the whole driver at the same corner and compares.
 
-.. list-table:: Model against the whole driver (run D)
+.. list-table:: Model against the whole driver in both modes (run K)
    :header-rows: 1
 
    * - Corner
-     - Model rise / fall (ns)
-     - Transistors rise / fall (ns)
-     - Error, worse edge
-     - Distortion (ps)
-     - Shortest pulse high / low (ns)
+     - SLOW low: model rise / fall (ns)
+     - transistors (ns)
+     - error, worse edge
+     - SLOW high: model rise / fall (ns)
+     - transistors (ns)
+     - error, worse edge
+     - Distortion, SLOW low (ps)
+     - Shortest pulse high / low, SLOW low (ns)
+     - the same, SLOW high (ns)
    * - tt
-     - 1.180 / 1.186
-     - 1.187 / 1.186
-     - 0.66 %
-     - 6.7
-     - 0.63 / 0.72
+     - 1.227 / 1.216
+     - 1.231 / 1.216
+     - 0.35 %
+     - 1.577 / 1.423
+     - 1.581 / 1.423
+     - 0.22 %
+     - -10.4
+     - 0.73 / 0.68
+     - 1.44 / 0.96
    * - ss_hot
-     - 1.648 / 1.713
-     - 1.661 / 1.715
-     - 0.78 %
-     - 65.5
-     - 0.83 / 1.03
+     - 1.717 / 1.774
+     - 1.724 / 1.771
+     - 0.43 %
+     - 2.284 / 2.078
+     - 2.290 / 2.076
+     - 0.28 %
+     - 56.7
+     - 0.98 / 0.97
+     - 1.95 / 1.39
    * - ff_cold
-     - 0.955 / 0.921
-     - 0.960 / 0.921
-     - 0.46 %
-     - -34.1
-     - 0.53 / 0.50
+     - 0.994 / 0.938
+     - 0.995 / 0.938
+     - 0.14 %
+     - 1.218 / 1.091
+     - 1.218 / 1.092
+     - 0.05 %
+     - -55.9
+     - 0.61 / 0.46
+     - 1.14 / 0.78
    * - sf_cold
-     - 1.233 / 1.203
-     - 1.239 / 1.206
-     - 0.50 %
-     - -29.6
-     - 0.67 / 0.69
+     - 1.276 / 1.233
+     - 1.279 / 1.234
+     - 0.24 %
+     - 1.580 / 1.456
+     - 1.582 / 1.457
+     - 0.15 %
+     - -43.4
+     - 0.76 / 0.65
+     - 1.43 / 0.97
    * - fs_hot
-     - 1.465 / 1.526
-     - 1.478 / 1.526
-     - 0.83 %
-     - 60.3
-     - 0.74 / 0.93
+     - 1.530 / 1.576
+     - 1.537 / 1.574
+     - 0.46 %
+     - 2.052 / 1.831
+     - 2.058 / 1.829
+     - 0.31 %
+     - 46.0
+     - 0.86 / 0.94
+     - 1.86 / 1.27
 
 Distortion is the fall delay less the rise delay, by which a high pulse widens at SG. The shortest
 pulse is the shortest input pulse (at the pin's 50 % points) that still takes SG from below 10 % to
 above 90 % and back, from a pulse-width sweep of each block. At 90 % duty and 100 MHz the input's low
-pulse lasts 1 ns. The model puts the shortest low pulse at ss_hot at 1.03 ns, just above that, but
-the transistors do better: in the wake bench of run D, the 1 ns low pulses take SG down to 0.089 V
-at ss_hot and 0.058 V at fs_hot, below the 10 % level of 0.30 V. The model is conservative there,
-because it asks every stage to pass the pulse whole.
+pulse lasts 1 ns. The model puts the shortest low pulse at ss_hot at 0.97 ns with SLOW low, just
+under that, and the pulses bench of run J finds 0.95 ns on the transistors. The model is
+conservative, because it asks every stage to pass the pulse whole. With SLOW high the model's
+shortest whole high pulse is 1.95 ns at ss_hot (1.44 ns at tt), so a controller that runs the slow
+mode at 100 MHz should keep its duty between about 20 % and 86 % at ss_hot; the transistors' band
+with SLOW high has not been swept.
 
 The model's PWM sweep runs 17 duties from 10 % to 90 % at 100 MHz, 1000 cycles each, with the edge
-jitter estimate below drawn on every edge from fixed seeds. At tt (run E) the output duty is the
-input duty plus 0.067 points at every duty, with a spread under 2 ppm, and no pulse is lost or cut.
+jitter estimate below drawn on every edge from fixed seeds, in each mode. At tt (run L) the output
+duty is the input duty less 0.104 points with SLOW low and less 1.54 points with SLOW high, at
+every duty, with a spread under 2 ppm. No pulse is lost. With SLOW high the 10 % duty's 1 ns high
+pulses are all cut, being shorter than the slow mode's shortest whole pulse of 1.44 ns at tt.
 
 .. figure:: model_sweep.png
 
-   Duty at SG and distortion against duty at IN, model at tt. Run E: ``make model-sweep`` on
-   commit 6f43414; drawn by model/sweep.py.
+   Duty at SG and distortion against duty at IN, model at tt in both modes. Run L: ``make
+   model-sweep`` on the sources of commit dc605fb (the work tree differed from it only in the
+   datasheet, hence "dirty" in the title); drawn by model/sweep.py.
 
 Short pulses
 ------------
