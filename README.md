@@ -74,6 +74,7 @@ same blocks before the split.
 | I | `bash .ci/run` on a fresh clone with an empty HOME, 26 min 11 s on 8 cores | commit 9ee83b1 | as G, with the shorter threshold triangles and the five configurations started together |
 | J | `bash .ci/run` on a fresh clone with an empty HOME, 30 min 16 s on 8 cores with two cores busy with other simulations | commit ea548df | the segmented output stage and SLOW, every block drawn and extracted, five planted faults; SIGNOFF PASS for the core, Schmitt, pdctl and macro; the driver's run ended SIGNOFF FAIL only because the model bench stopped on a fault of its own script (fixed in 7dc8721) |
 | K | `signoff sim signoff/astgate.toml model` and `slow_toggle` at each corner | commit 7dc8721 | as J |
+| L | `make model-sweep` | sources of commit dc605fb | the model bench at tt on the extracted blocks, and the model's PWM sweep in both modes |
 
 | Figure | Limit | Segmented, every block extracted (run J) | Before the split (run G) |
 |---|---|---|---|
@@ -196,7 +197,7 @@ built yet stands in signoff/pending, which CI prints. Other targets:
 | `make crossings` | the crossing corners of benches/crossings.toml, bench by bench, outside CI |
 | `make signoff` | the five `signoff run`s, without the tests |
 | `make flow` | the sequencer through the stock OpenROAD flow at its slow and fast corners (53 s on 2 cores); `make check` runs it |
-| `make model-sweep` | the model bench at tt, then the model's PWM sweep from 10 % to 90 % duty, 1000 cycles each (about 2 minutes); writes build/model/sweep.txt and doc/model_sweep.png |
+| `make model-sweep` | the model bench at tt, then the model's PWM sweep from 10 % to 90 % duty, 1000 cycles each, in both modes (about 4 minutes); writes build/model/sweep.txt and doc/model_sweep.png |
 | `make law-check` | the model bench at tt, and the fitted threshold law held to its typical values |
 
 ## Files
