@@ -4,6 +4,9 @@ astgate_driver power-down and wake with the pwm held low
 * pd: start-up reset, armed at 5 ns, asserted at 50 ns, held 1.1 us, released at 1150 ns
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.25n 0 50n 0 50.25n {vdd} 1150n {vdd} 1150.25n 0)
 
+* slow tied low: the specified full-strength mode
+vslow slow_src 0 0
+
 * pwm low throughout, one rising edge 5 ns after the release
 vpwm pwm_src 0 pwl(0 0 1155n 0 1155.25n {vdd})
 

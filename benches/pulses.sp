@@ -7,6 +7,9 @@ astgate_driver single input pulses from 0.1 ns to 1.5 ns, high and then low
 
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.25n 0)
 
+* slow tied low: the specified full-strength mode
+vslow slow_src 0 0
+
 .tran 10p {stop} 0 50p
 
 .control

@@ -1,5 +1,5 @@
 astgate_driver slow-edge mode at 100 MHz into the 2 mm switch
-.include benches/slow_fixture.spice
+.include benches/driver_fixture.spice
 
 * pwm at 100 MHz, 50 % duty, first edge at 10 ns
 vpwm pwm_src 0 pulse(0 {vdd} 10n 0.25n 0.25n 4.75n 10n)

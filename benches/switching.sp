@@ -7,6 +7,9 @@ vpwm pwm_src 0 pulse(0 {vdd} 10n 0.25n 0.25n 4.75n 10n)
 * power-down held for the first 5 ns
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.25n 0)
 
+* slow tied low: the specified full-strength mode
+vslow slow_src 0 0
+
 .tran 5p 113n 0 50p
 
 .control

@@ -15,6 +15,9 @@ vpwm pwm_src 0 pwl(0 0 20n 0 20.25n {vdd} 45n {vdd} 45.25n 0 50n 0 50.25n {vdd} 
 vpd pd_src 0 pwl(0 {vdd} 30n {vdd} 30.25n 0 62n 0 62.25n {vdd} 100.5n {vdd} 100.75n 0
 + 130n 0 130.25n {vdd} 164n {vdd} 164.25n 0)
 
+* slow tied low: the specified full-strength mode
+vslow slow_src 0 0
+
 .tran 10p 212n 0 50p
 
 .control
