@@ -207,7 +207,7 @@ built yet stands in signoff/pending, which CI prints. Other targets:
 | cells/ | the five leaf cells as xschem schematics and symbols, drawn by hand |
 | netlist/ | astgate_core and astgate_driver, hand-written SPICE |
 | layout/ | draw.tcl (the drawing procedures that every script sources), astgate_schmitt.tcl, astgate_pdctl.tcl and astgate_core.tcl (the blocks), astgate_driver.tcl (the macro's top cell), and wide_metal_space.py (the wide-metal spacing check) |
-| benches/ | ngspice decks (switching, thresholds, powerdown, wake, core, load_charge, the driver fixture and the model bench's block decks model_*.sp), crossings.toml, and the benches' Python: measure.py (figures from the saved waveforms), probes.py (output devices by their nets) and run_bench.py (writes and runs the switching and wake decks) |
+| benches/ | ngspice decks (switching, thresholds, powerdown, wake, slow, slow_toggle, pulses, core, macro, load_charge, the driver fixture and the model bench's block decks model_*.sp), crossings.toml, and the benches' Python: measure.py (figures from the saved waveforms), probes.py (output devices by their nets) and run_bench.py (writes and runs the switching, wake, slow and slow_toggle decks) |
 | model/ | the behavioural model: astgate_model.py (its equations), edges.py (its measurement code), model_bench.py (the fit and the comparison with the transistors), sweep.py and law_check.py |
 | rtl/ | astgate_pdctl.sv (logic view of the power-down control) and astgate_seq.sv (phase-shed sequencer) |
 | tb/ | the logic bench, the reset test and the replay bench, with their runners |
