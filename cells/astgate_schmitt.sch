@@ -57,18 +57,18 @@ C {lab_wire.sym} 460 -190 0 0 {name=l3 lab=A}
 C {lab_wire.sym} 660 -100 0 1 {name=l4 lab=B}
 C {lab_wire.sym} 460 50 0 0 {name=l5 lab=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=M1 l=0.4u w=15u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {15u/0.4u ng=4 (was ng=2, same total width), wide hold switch costs no headroom} 300 -290 0 0 0.2 0.2 {}
+T {15u/0.4u ng=4, wide hold switch costs no headroom} 300 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -90 0 0 {name=M2 l=0.4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2.5u/0.4u ng=1, weak input p sets vtl} 300 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -160 0 0 {name=M3 l=0.4u w=15u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {15u/0.4u ng=6 (was ng=2, same total width), 2.5u fingers as m2, vpx branch outweighs input p} 740 -190 0 0 0.2 0.2 {}
+T {15u/0.4u ng=6, 2.5u fingers as m2, vpx branch outweighs input p} 740 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -40 0 0 {name=M4 l=0.4u w=15u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {15u/0.4u ng=6 (was ng=2, same total width), 2.5u fingers as m2, branch on only while out low} 740 -70 0 0 0.2 0.2 {}
+T {15u/0.4u ng=6, 2.5u fingers as m2, branch on only while out low} 740 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 150 0 0 {name=M5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {4u/0.45u ng=1, strong n stack keeps vtl low} 300 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 150 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {1u/0.45u ng=1, holds x low in power-down} 740 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -100 0 0 {name=M7 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {8u/0.4u ng=2 (was ng=1, same total width), drives branch gate and pdctl} 1300 -130 0 0 0.2 0.2 {}
+T {8u/0.4u ng=2, drives branch gate and pdctl} 1300 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 150 0 0 {name=M8 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {4u/0.45u ng=1, half the p width} 1300 120 0 0 0.2 0.2 {}
