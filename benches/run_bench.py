@@ -10,9 +10,10 @@ from pathlib import Path
 
 import measure
 import probes
+import stress
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ("switching", "wake", "slow", "slow_toggle")
+BENCHES = ("switching", "wake", "slow", "slow_toggle", "stress")
 MARKER = re.compile(r"\*\s*probes:\s*(\S+)\s*(.*)")
 LOG_ERRORS = re.compile(r"(?i)^\s*(error|fatal)\b|\berror:|timestep too small|simulation\(s\) aborted|"
                         r"no such vector|is not available|unknown subckt|could not find|can't find|unable to open|"
@@ -115,6 +116,26 @@ def write_plain_deck(name, folder, header, netlist):
     return path
 
 
+def write_stress_deck(folder, header, netlist):
+    """The stress deck with a save and a wrdata of every node of the macro's devices."""
+    path = write_plain_deck("stress", folder, header, netlist)
+    text = path.read_text()
+    devices = stress.deck_devices(text, str(path))
+    lines, actions = [], []
+    for line in text.splitlines():
+        marker = stress.MARKER.fullmatch(line.strip())
+        if marker:
+            actions.append(marker[1])
+            lines += stress.deck_lines(marker[1], marker[2], devices)
+        else:
+            lines.append(line)
+    if sorted(actions) != ["save", "wrdata"]:
+        raise BenchError(f"{path.name} needs one '* stress: save' line before run and one "
+                         "'* stress: wrdata' line after it")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # simulation
 
 def simulate(deck, folder):
@@ -145,17 +166,21 @@ def main(argv=None):
             text = Path(netlist).read_text(errors="replace")
         except OSError as error:
             raise BenchError(f"can't read {netlist}: {error.strerror}") from None
-        found = probes.find(text, netlist)
-
         # a waveform left from an earlier run must not pass for this one
         waveform = folder / f"{args.bench}.dat"
         waveform.unlink(missing_ok=True)
-        simulate(write_deck(args.bench, folder, header, netlist, found), folder)
+        if args.bench == "stress":
+            deck = write_stress_deck(folder, header, netlist)
+        else:
+            deck = write_deck(args.bench, folder, header, netlist, probes.find(text, netlist))
+        simulate(deck, folder)
         if not waveform.exists():
             raise BenchError(f"ngspice wrote no {waveform.name}")
-    except (BenchError, probes.ProbeError) as error:
+    except (BenchError, probes.ProbeError, stress.StressError) as error:
         print(f"run_bench: {args.bench}: {error}", file=sys.stderr)
         return 2
+    if args.bench == "stress":
+        return stress.main(["--dir", str(folder)])
     return measure.main([args.bench, "--dir", str(folder)])
 
 
