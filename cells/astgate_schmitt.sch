@@ -14,7 +14,11 @@ N 220 -190 660 -190 {lab=A}
 N 220 -190 220 -120 {lab=A}
 N 220 -90 230 -90 {lab=VDDH}
 N 230 -90 230 -340 {lab=VDDH}
-N -120 -160 620 -160 {lab=VPX}
+N -120 -160 40 -160 {lab=VPX}
+N 40 -160 620 -160 {lab=VPX}
+N 40 -160 40 -80 {lab=VPX}
+N 80 -110 80 -80 {lab=VDDH}
+N 80 -80 80 -50 {lab=VDDH}
 N 660 -160 670 -160 {lab=VDDH}
 N 670 -160 670 -340 {lab=VDDH}
 N 660 -130 660 -70 {lab=B}
@@ -52,6 +56,7 @@ C {opin.sym} 1520 20 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -120 -340 0 1 {name=p5 lab=VDDH}
 C {iopin.sym} -120 300 0 1 {name=p6 lab=VSS}
 C {lab_pin.sym} 580 -40 0 0 {name=l1 lab=OUT}
+C {lab_pin.sym} 80 -50 0 1 {name=l6 lab=VDDH}
 C {lab_pin.sym} 580 150 0 0 {name=l2 lab=HOLD}
 C {lab_wire.sym} 460 -190 0 0 {name=l3 lab=A}
 C {lab_wire.sym} 660 -100 0 1 {name=l4 lab=B}
@@ -72,3 +77,5 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -100 0 0 {name=M7 l=0.4u w=8u ng=2 m=1 model
 T {8u/0.4u ng=2, drives branch gate and pdctl} 1300 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 150 0 0 {name=M8 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {4u/0.45u ng=1, half the p width} 1300 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -80 0 0 {name=M9 l=4u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {28u/4u ng=4, 0.5 pF decap holds vpx against the branch kick} -100 -30 0 0 0.2 0.2 {}

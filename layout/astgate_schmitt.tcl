@@ -26,6 +26,7 @@ array set device {
     M5    {n 4    0.45 4}
     M6    {n 1    0.45 1}
     M8    {n 4    0.45 4}
+    M9    {p 28   4    7}
 }
 
 set pitch(p) 0.78
@@ -49,8 +50,9 @@ proc cell {name size nf x y side {left_ties 1}} {
     lassign $size kind width l finger
     set sign [expr {$side eq "top" ? 1 : -1}]
     lassign [fet $name $kind $finger $l $nf $x $y 1 viagate 0 glc $left_ties] cx cy
-    set half_width [expr {($nf * $pitch($kind) + 1.02) / 2.0}]
-    set geometry($name) [dict create kind $kind nf $nf cx $cx cy $cy sign $sign \
+    set step [expr {$l + 0.38}]
+    set half_width [expr {($nf * $step + 1.02) / 2.0}]
+    set geometry($name) [dict create kind $kind nf $nf pitch $step cx $cx cy $cy sign $sign \
         bar [expr {$cy + $sign * ($finger / 2.0 + 0.22)}] \
         stripe_low [expr {$cy - $finger / 2.0 + 0.07}] stripe_high [expr {$cy + $finger / 2.0 - 0.07}] \
         ring_low [expr {$cy - $finger / 2.0 - 0.59}] ring_high [expr {$cy + $finger / 2.0 + 0.59}] \
@@ -64,13 +66,11 @@ proc value {name key} {
 }
 
 proc stripe {name k} {
-    global pitch
-    return [expr {[value $name cx] + ($k - [value $name nf] / 2.0) * $pitch([value $name kind])}]
+    return [expr {[value $name cx] + ($k - [value $name nf] / 2.0) * [value $name pitch]}]
 }
 
 proc finger {name k} {
-    global pitch
-    return [expr {[stripe $name $k] + $pitch([value $name kind]) / 2.0}]
+    return [expr {[stripe $name $k] + [value $name pitch] / 2.0}]
 }
 
 # via stack on stripe k centred at y, up to Metal2 or Metal3; returns x
@@ -273,6 +273,36 @@ foreach {first last y side} [list dummy_left_n M6 $y_bottom_ring -1 dummy_left_p
         rect via1 [expr {$x - 0.2}] [expr {min($y - $side * 0.03, $y + $side * 0.17)}] [expr {$x + 0.2}] [expr {max($y - $side * 0.03, $y + $side * 0.17)}]
     }
 }
+
+# VPX decap over the VDDH rail: a long-channel pMOS with every stripe and its ring on VDDH, its ring
+# strapped down to the rail as the rows' rings are, and its far gate bar reached from the VPX track
+# by a Metal4 riser that passes over the top row's Metal3 straps
+set y_decap [expr {$height + 0.45}]
+cell M9 $device(M9) [fingers M9] $x_left $y_decap top
+set x1 [value M9 left]
+set x2 [value M9 right]
+rect nwell [expr {$x1 - 0.77}] $y_top_ring [expr {max($x2, $x_pmos_end) + 0.77}] $y_decap
+rect metal1 $x1 [expr {$y_decap - 0.22}] $x2 [expr {$y_decap + 0.08}]
+rect metal2 0 [expr {$height - 0.3}] $width [expr {$y_decap + 0.08}]
+for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.4} {set x [expr {$x + 0.9}]} {
+    rect via1 [expr {$x - 0.2}] [expr {$y_decap - 0.17}] [expr {$x + 0.2}] [expr {$y_decap + 0.03}]
+}
+for {set k 0} {$k <= [value M9 nf]} {incr k} {
+    set y [expr {[value M9 stripe_low] + 0.3}]
+    set x [contact M9 $k $y 2]
+    rect metal2 [expr {$x - 0.13}] [expr {$height - 0.3}] [expr {$x + 0.13}] $y
+}
+set x [finger M9 0]
+set bar [expr {[value M9 cy] + [lindex $device(M9) 3] / 2.0 + 0.22}]
+rect metal1 [expr {$x - 0.18}] [expr {$bar - 0.105}] [expr {$x + 0.18}] [expr {$bar + 0.105}]
+stack [expr {$x - 0.1}] [expr {$bar - 0.1}] [expr {$x + 0.1}] [expr {$bar + 0.1}] 4
+foreach layer {metal2 metal3} {
+    rect $layer [expr {$x - 0.2}] [expr {$bar - 0.2}] [expr {$x + 0.2}] [expr {$bar + 0.2}]
+}
+set y $track_y(VPX)
+rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$bar + 0.19}]
 
 # ports in the schematic's order: signal pads on Metal3 at the cell's edges, rails on Metal2
 foreach net {IN VPX HOLD OUT} {
