@@ -10,14 +10,16 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "build" / "netlist" / "astgate_core.spice"
 TOP = "astgate_core"
 PREFIX = "xdut.xcore"
 
-# role: kit device, its drain and source nets in the core, schematic width in metres
+# role: kit device, its drain and source nets in the core
 ROLES = {
-    "pch": ("sg13_hv_pmos", ("vddo", "sg"), 300e-6),
-    "nch": ("sg13_hv_nmos", ("sg", "vsso"), 150e-6),
-    "clamp": ("sg13_hv_nmos", ("sg", "vss"), 20e-6),
+    "pch": ("sg13_hv_pmos", ("vddo", "sg")),
+    "nch": ("sg13_hv_nmos", ("sg", "vsso")),
+    "clamp": ("sg13_hv_nmos", ("sg", "vss")),
 }
 WIDTH_TOLERANCE = 1e-3
 
@@ -249,7 +251,7 @@ def output_devices(text, source="netlist", top=TOP):
     if top not in subcircuits:
         raise ProbeError(f"{source} holds no .subckt {top}")
     core = subcircuits[top]
-    absent = sorted({net for _, nets, _ in ROLES.values() for net in nets} - set(core.ports))
+    absent = sorted({net for _, nets in ROLES.values() for net in nets} - set(core.ports))
     if absent:
         raise ProbeError(f"{source}: .subckt {top} has no port {', '.join(absent)}")
 
@@ -265,7 +267,7 @@ def output_devices(text, source="netlist", top=TOP):
     for path, model, nodes, width in _walk(subcircuits, globals_, core, {port: port for port in core.ports},
                                            core_scope, (), 1.0, (top,)):
         drain, source_net = (_net(node) for node in (nodes[0], nodes[2]))
-        for role, (kind, pair, _) in ROLES.items():
+        for role, (kind, pair) in ROLES.items():
             if model == kind and sorted((drain, source_net)) == sorted(pair):
                 found[role].append(Device(role, path, model, width, (drain, source_net)))
     return found
@@ -338,28 +340,49 @@ def _mapped(node, nets, globals_, path):
 
 # checks
 
-def find(text, source="netlist"):
-    """The output-stage devices by role, after checking that every role is there at its full width."""
+def label(role):
+    model, pair = ROLES[role]
+    return f"{role} ({model} between {pair[0].upper()} and {pair[1].upper()})"
+
+
+def schematic_widths(schematic=None):
+    """Total width of each role in the core's schematic netlist, which the extracted core must match."""
+    path = Path(schematic or SCHEMATIC)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise ProbeError(f"can't read the schematic {path}: {error.strerror}; run make netlist") from None
+    found = output_devices(text, str(path))
+    widths = {role: sum(device.width for device in devices) for role, devices in found.items()}
+    absent = [label(role) for role, width in widths.items() if width <= 0]
+    if absent:
+        raise ProbeError(f"the schematic {path} has no device of {', '.join(absent)} in {TOP}")
+    return widths
+
+
+def find(text, source="netlist", schematic=None):
+    """The output-stage devices by role, after checking that every role is there at the schematic's width."""
+    expected = schematic_widths(schematic)
     found = output_devices(text, source)
-    for role, (model, pair, expected) in ROLES.items():
-        devices = found[role]
-        label = f"{role} ({model} between {pair[0].upper()} and {pair[1].upper()})"
+    for role, devices in found.items():
         if not devices:
-            raise ProbeError(f"{source}: no device of {label} in {TOP}")
+            raise ProbeError(f"{source}: no device of {label(role)} in {TOP}")
         total = sum(device.width for device in devices)
-        if abs(total - expected) > WIDTH_TOLERANCE * expected:
-            raise ProbeError(f"{source}: {label} is {total * 1e6:.6g} um wide in {len(devices)} devices, "
-                             f"the schematic's is {expected * 1e6:.6g} um")
+        if abs(total - expected[role]) > WIDTH_TOLERANCE * expected[role]:
+            raise ProbeError(f"{source}: {label(role)} is {total * 1e6:.6g} um wide in {len(devices)} devices, "
+                             f"the schematic's is {expected[role] * 1e6:.6g} um")
     return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="List the output-stage devices of astgate_core in a netlist.")
     parser.add_argument("netlist", help="SPICE netlist holding .subckt astgate_core")
+    parser.add_argument("--schematic", default=str(SCHEMATIC),
+                        help="the core's schematic netlist that gives each role's width (default: %(default)s)")
     args = parser.parse_args(argv)
     try:
         text = Path(args.netlist).read_text(errors="replace")
-        found = find(text, args.netlist)
+        found = find(text, args.netlist, args.schematic)
     except OSError as error:
         print(f"probes: can't read {args.netlist}: {error.strerror}", file=sys.stderr)
         return 2

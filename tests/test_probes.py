@@ -13,11 +13,13 @@ import probes  # noqa: E402
 import run_bench  # noqa: E402
 
 UM = 1e-6
+SCHEMATIC = CASES / "probes_schematic.spice"
+RESIZED = CASES / "probes_schematic_resized.spice"
 
 
-def case(name):
+def case(name, schematic=SCHEMATIC):
     path = CASES / name
-    return probes.find(path.read_text(), str(path))
+    return probes.find(path.read_text(), str(path), schematic)
 
 
 def widths(found):
@@ -104,7 +106,73 @@ def test_netlist_without_the_core_fails():
 def test_role_without_devices_fails():
     text = (CASES / "probes_schematic.spice").read_text().replace("XM3 SG CG VSS VSS", "XM3 SG CG VDDH VSS")
     with pytest.raises(probes.ProbeError, match=r"no device of clamp \(sg13_hv_nmos between SG and VSS\)"):
-        probes.find(text)
+        probes.find(text, schematic=SCHEMATIC)
+
+
+# widths from the schematic
+
+def test_resized_schematic_gives_the_widths():
+    assert {role: round(width / UM, 6) for role, width in probes.schematic_widths(RESIZED).items()} == {
+        "pch": 270, "nch": 135, "clamp": 16}
+
+
+def test_netlist_of_a_resized_stage_measures():
+    found = case("probes_extracted_resized.spice", RESIZED)
+    assert widths(found) == {"pch": 270, "nch": 135, "clamp": 16}
+    assert {role: len(devices) for role, devices in found.items()} == {"pch": 27, "nch": 9, "clamp": 2}
+
+
+def test_netlist_at_the_old_widths_fails_against_a_resized_schematic():
+    with pytest.raises(probes.ProbeError, match=r"pch .* 300 um wide in 30 devices, the schematic's is 270 um"):
+        case("probes_extracted.spice", RESIZED)
+
+
+def test_resized_netlist_fails_against_the_old_schematic():
+    with pytest.raises(probes.ProbeError, match=r"pch .* 270 um wide in 27 devices, the schematic's is 300 um"):
+        case("probes_extracted_resized.spice", SCHEMATIC)
+
+
+def test_short_nch_fails_against_a_resized_schematic():
+    text = (CASES / "probes_extracted_resized.spice").read_text()
+    dropped = re.sub(r"(?m)^X35 .*\n\+.*\n", "", text)
+    assert dropped != text
+    with pytest.raises(probes.ProbeError, match=r"nch .* 120 um wide in 8 devices, the schematic's is 135 um"):
+        probes.find(dropped, schematic=RESIZED)
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(probes.ProbeError, match="can't read the schematic .*absent.spice"):
+        case("probes_extracted_resized.spice", tmp_path / "absent.spice")
+
+
+def test_schematic_without_a_role_fails(tmp_path):
+    schematic = tmp_path / "no_clamp.spice"
+    text = RESIZED.read_text()
+    schematic.write_text(re.sub(r"(?m)^XM3 SG CG VSS VSS .*\n", "", text))
+    with pytest.raises(probes.ProbeError, match=r"schematic .* has no device of clamp \(sg13_hv_nmos between SG and VSS\)"):
+        case("probes_extracted_resized.spice", schematic)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ends astgate_core", "", "nested in astgate_core"),
+    (".subckt astgate_core ", ".subckt astgate_nokit ", "holds no .subckt astgate_core"),
+    ("w=80u", "w={wq}", "parameter wq is not defined"),
+])
+def test_unreadable_schematic_fails(tmp_path, old, new, message):
+    schematic = tmp_path / "garbled.spice"
+    text = RESIZED.read_text()
+    assert old in text
+    schematic.write_text(text.replace(old, new, 1))
+    with pytest.raises(probes.ProbeError, match=message):
+        case("probes_extracted_resized.spice", schematic)
+
+
+def test_command_line_checks_against_the_schematic(capsys):
+    netlist = str(CASES / "probes_extracted_resized.spice")
+    assert probes.main([netlist, "--schematic", str(RESIZED)]) == 0
+    assert "pch: 27 devices, 270 um" in capsys.readouterr().out
+    assert probes.main([netlist, "--schematic", str(SCHEMATIC)]) == 1
+    assert "the schematic's is 300 um" in capsys.readouterr().err
 
 
 # parameters
@@ -130,8 +198,8 @@ def test_parameter_values_that_cant_be_read(text):
 def test_roles_match_the_schematic_core_that_make_netlist_writes():
     path = ROOT / "build" / "netlist" / "astgate_core.spice"
     assert path.is_file(), f"{path} is missing: run make netlist first"
+    assert probes.SCHEMATIC == path
     found = probes.find(path.read_text(), str(path))
-    assert widths(found) == {role: round(width / UM, 6) for role, (_, _, width) in probes.ROLES.items()}
     assert names(found, "pch") == ["xout.xm1", "xout.xm4"]
     assert names(found, "nch") == ["xout.xm2", "xout.xm5"]
     assert names(found, "clamp") == ["xout.xm3"]
@@ -195,7 +263,7 @@ def fake_ngspice(folder, log, code=0, waveform=None):
     return script.parent
 
 
-def runner(monkeypatch, tmp_path, netlist, log, code=0, waveform=None):
+def runner(monkeypatch, tmp_path, netlist, log, code=0, waveform=None, schematic=SCHEMATIC):
     folder = tmp_path / "run"
     folder.mkdir()
     binary = fake_ngspice(tmp_path, log, code, waveform)
@@ -203,6 +271,7 @@ def runner(monkeypatch, tmp_path, netlist, log, code=0, waveform=None):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / netlist))
+    monkeypatch.setattr(probes, "SCHEMATIC", schematic)
     return run_bench.main(["wake"])
 
 
@@ -231,6 +300,13 @@ def test_runner_fails_on_a_missing_finger(monkeypatch, tmp_path, capsys):
     assert runner(monkeypatch, tmp_path, "probes_missing_finger.spice", "ngspice-45 done") != 0
     error = capsys.readouterr().err
     assert "140 um wide in 14 devices" in error
+    assert not (tmp_path / "run" / "wake.sp").exists()
+
+
+def test_runner_fails_without_the_schematic(monkeypatch, tmp_path, capsys):
+    absent = tmp_path / "absent.spice"
+    assert runner(monkeypatch, tmp_path, "probes_extracted.spice", "ngspice-45 done", schematic=absent) != 0
+    assert f"can't read the schematic {absent}" in capsys.readouterr().err
     assert not (tmp_path / "run" / "wake.sp").exists()
 
 

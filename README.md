@@ -222,8 +222,11 @@ Shoot-through on an edge is the integral of max(0, min(i_p, i_n)) over the half 
 edge, where i_p and i_n are the channel currents of the output pMOS and nMOS taken from the device
 models, over the switch-gate charge of that edge. The extraction writes one device a gate stripe
 and renumbers them, so benches/probes.py finds every output finger by its nets in the simulated
-netlist (VDDO to SG, SG to VSSO, and SG to VSS for the clamp) and the bench sums their currents;
-it fails unless the widths add up to 300 um, 150 um and 20 um. The VDDO and VSSO pin currents
+netlist (VDDO to SG, SG to VSSO, and SG to VSS for the clamp) and the bench sums their currents.
+Each role's fingers must add up to that role's width in the core's schematic netlist, which
+`make netlist` writes to build/netlist/astgate_core.spice and the same walker reads, so a resized
+stage needs no edit of the probes. A missing schematic, or one without a role, fails the bench.
+The VDDO and VSSO pin currents
 carry the output devices' gate displacement current and read low (see doc/design_review.rst), so
 the switching bench prints them only for comparison (shoot_rise_pin_pct, shoot_fall_pin_pct).
 Driver energy is the energy from VDDH and VDDO over one period less the switch-gate charge times
