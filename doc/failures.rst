@@ -193,3 +193,16 @@ Slow core swallowed the model's longest pulse
    The model bench's pulse sweep of the core stopped at 1.6 ns, which the slow core did not pass
    whole at ss_hot ("core_slow passes no high pulse up to 1.6 ns whole"). The sweep now reaches
    2.7 ns in 6 ns slots.
+
+VPX kicked below VSS by its own branch
+   The first stress bench on the drawn macro (commit 576a743, ``signoff sim signoff/astgate.toml
+   stress --samples 0`` at each corner) put the largest device voltage 0.594 V over VDDH at tt,
+   0.462 V at ss_hot and 0.717 V at ff_cold, all of it VPX's gate to body on the VPX pair. The
+   pair's gates swing with the channel under them, and VPX comes through 10 kohm, so each input
+   edge kicked VPX 0.34 V below VSS at tt, and power-down, which switches node A through the
+   HOLD pMOS, 0.59 V. The output devices, which the plan named first, were at most 0.13 V over.
+   A long-channel pMOS decap on VPX (M9, 28 um by 4 um, about 0.5 pF with VPX low) now holds
+   the VPX pair's gates within 0.12 V at tt and 0.13 V at ff_cold (commit 5299828). The excess
+   is 0.315 V at tt and 0.333 V at ff_cold, now set by NGOFF in the core. The delay at ss_hot
+   stays 1.725 ns rising and 1.770 ns falling, and the shoot-through at ff_cold 0.0028 % and
+   0.084 % (switching bench on the same commit).
