@@ -170,7 +170,8 @@ it, and its state. The runs named are these:
      - serious
      - benches/probes.py finds every output finger by its nets in the simulated netlist (VDDO to
        SG, SG to VSSO, SG to VSS), and the switching and wake benches sum their channel currents.
-       It fails unless the widths add up to 300 um, 150 um and 20 um.
+       It fails unless each role's widths add up to the width that the core's schematic gives it
+       (today 300 um, 150 um and 20 um), read from the schematic netlist that ``make netlist`` writes.
      - pytest on small netlists (schematic-style, extracted with renumbered fingers, a missing
        finger, a device on a wrong net), and the interlock fault on the extracted run.
      - Fixed. The switching decks of run B probe 30 pMOS and 15 nMOS fingers, and the fault is
