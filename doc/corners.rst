@@ -7,12 +7,13 @@ passives at bcs. The crossing corners below break one of those ties at a time. E
 bench is run once at every crossing corner, without mismatch, before the corners are taken as
 closed. The runs are not part of CI.
 
-The configuration is benches/crossings.toml, of kind models, with the core extracted from its
-layout and the Schmitt trigger and power-down control schematic, as in sign-off. It includes
-none of the locked files, so its own rows restate the binding limits of the figures that these
-benches print. The thresholds bench covers the Schmitt trigger and the power-down control, the
-power-down bench covers the whole driver with PWM held low, and the core bench covers the
-predriver, non-overlap generator and output stage driving the switch from DRV.
+The configuration is benches/crossings.toml, of kind models. Its cells, layouts and simulator
+options are those of signoff/astgate.toml, so the Schmitt trigger, the power-down control and the
+core are each simulated as extracted from their own layouts. It includes none of the locked files,
+so its own rows restate the binding limits of the figures that these benches print. The
+thresholds bench covers the Schmitt trigger and the power-down control, the power-down bench
+covers the whole driver with PWM held low and SLOW tied low, and the core bench covers the
+predriver, non-overlap generator and output stage driving the switch from DRV with SLOW tied low.
 
 Crossing corners
 ----------------
@@ -70,14 +71,27 @@ the other end of the resistor and capacitor corners, which moves the 100 ohm inp
 330 ohm drain load against the devices. ss_hot_vsw raises the switch's drain supply to 3.6 V at
 ss_hot, which adds Miller charge to every switch-gate edge.
 
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and sources
+     - Netlist
+   * - M
+     - ``make crossings`` on commit b9b1430, which runs ``signoff sim benches/crossings.toml BENCH
+       --corner NAME --samples 0`` for every bench and crossing corner (2 min 30 s), and
+       ``signoff sim signoff/astgate_core.toml core --corner tt,ss_hot,ff_cold --samples 0`` for the
+       core at the locked corners
+     - every block drawn and extracted, the output stage in two segments with SLOW tied low
+
 Figures
 -------
 
-Each figure comes from one run of
-``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0`` for every bench and corner
-(``make crossings``), on the sources of commit 670b288, with the core extracted. The headroom row
-is judged at VDDH = 3.0 V at every corner, and the other threshold rows at the corner's own
-supply.
+The figures are those of run M. The headroom row is judged at VDDH = 3.0 V at every corner, and the
+other threshold rows at the corner's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -94,56 +108,62 @@ supply.
    * - vth_range
      - thresholds.vth_range_v
      - at least 0.4 V
-     - 0.778 V
-     - 0.895 V
-     - 0.793 V
-     - 1.141 V
-     - 0.792 V
+     - 0.808 V
+     - 0.930 V
+     - 0.818 V
+     - 1.196 V
+     - 0.818 V
    * - vth_headroom
      - thresholds.vth_headroom_v
      - at least 0.5 V
-     - 1.088 V
-     - 1.004 V
-     - 1.059 V
-     - 1.028 V
-     - 1.059 V
+     - 1.058 V
+     - 0.969 V
+     - 1.033 V
+     - 0.987 V
+     - 1.033 V
    * - vtl_span
      - thresholds.vtl_span_v
      - at most 0.1 V
-     - 2.0 mV
-     - 5.4 mV
+     - 2.1 mV
+     - 5.6 mV
      - 3.0 mV
-     - 6.7 mV
-     - 3.0 mV
+     - 7.2 mV
+     - 3.1 mV
    * - pd_gate_low
      - powerdown.sg_max_v
      - at most 0.5 V
-     - 0.9 mV
+     - 1.1 mV
+     - 1.6 mV
      - 1.3 mV
-     - 1.0 mV
-     - 1.5 mV
-     - 1.0 mV
+     - 1.9 mV
+     - 1.3 mV
    * - wake_delay
      - powerdown.tpd_wake_ns
      - at most 2.0 ns
-     - 1.386 ns
-     - 1.330 ns
-     - 1.656 ns
-     - 0.961 ns
-     - 1.660 ns
+     - 1.437 ns
+     - 1.380 ns
+     - 1.724 ns
+     - 0.995 ns
+     - 1.724 ns
    * - core_edge_time
      - core.t_edge_ns
      - at most 1.0 ns
-     - 0.407 ns
-     - 0.365 ns
-     - 0.480 ns
-     - 0.254 ns
-     - 0.483 ns
+     - 0.415 ns
+     - 0.375 ns
+     - 0.490 ns
+     - 0.260 ns
+     - 0.494 ns
 
-Every row is met at every crossing corner, so no block needed mending. The rise time sets the
-core's edge time at each of them (fall times 0.272 ns, 0.305 ns, 0.354 ns, 0.193 ns and
-0.353 ns in the order of the table). Against the core's own figures at the locked corners
-(0.335 ns at tt, 0.480 ns at ss_hot and 0.254 ns at ff_cold, run C of the design review),
-ss_hot_vsw goes past ss_hot by 3 ps and ss_hot_bcs by less than 1 ps. The wake delay at ss_hot_vsw equals
-that of ss_hot (1.660 ns). ss_hot stays the corner that sets the edge and delay rows, and the
-crossings show no case that the five locked corners miss.
+Every row is met at every crossing corner. The rise time sets the core's edge time at each of them
+(fall times 0.282 ns, 0.314 ns, 0.366 ns, 0.202 ns and 0.365 ns in the order of the table). The
+core alone gives 0.343 ns at tt, 0.491 ns at ss_hot and 0.260 ns at ff_cold in run M, so
+ss_hot_vsw goes past ss_hot by 3 ps, ss_hot_bcs equals it within 0.1 ps, and ff_cold_wcs equals
+ff_cold. The wake delay at ss_hot_bcs and ss_hot_vsw is 1.724 ns, that of ss_hot in run N of the
+datasheet. ss_hot stays the corner that sets the edge and delay rows, and the crossings show no case
+that the five locked corners miss.
+
+The crossings were first run with the core extracted and the Schmitt trigger and power-down control
+schematic, on commit 670b288. Against that run, the drawn blocks and the segmented core add 51 ps to
+68 ps to the wake delay at the ss corners (34 ps and 50 ps at the ff corners) and 6 ps to 11 ps to
+the core's edge time. The VTH range rises by 25 mV to 35 mV, and by 55 mV at ff_cold_wcs, and the
+headroom falls by 26 mV to 41 mV.

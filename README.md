@@ -75,6 +75,7 @@ same blocks before the split.
 | J | `bash .ci/run` on a fresh clone with an empty HOME, 30 min 16 s on 8 cores with two cores busy with other simulations | commit ea548df | the segmented output stage and SLOW, every block drawn and extracted, five planted faults; SIGNOFF PASS for the core, Schmitt, pdctl and macro; the driver's run ended SIGNOFF FAIL only because the model bench stopped on a fault of its own script (fixed in 7dc8721) |
 | K | `signoff sim signoff/astgate.toml model` and `slow_toggle` at each corner | commit 7dc8721 | as J |
 | L | `make model-sweep` | sources of commit dc605fb | the model bench at tt on the extracted blocks, and the model's PWM sweep in both modes |
+| M | `make crossings`, and `signoff sim signoff/astgate_core.toml core` at tt, ss_hot and ff_cold | commit b9b1430 | the crossing corners of doc/corners.rst, every block drawn and extracted |
 
 | Figure | Limit | Segmented, every block extracted (run J) | Before the split (run G) |
 |---|---|---|---|
@@ -133,8 +134,8 @@ while S is high reads 1887 failures in the logic bench; and in the core's own ru
 nMOS drawn without their substrate ties fail drc on LU.b.
 
 The crossing corners (slow and cold, fast and hot at low supply, passives against transistors, and
-the switch drain at 3.6 V) are recorded in doc/corners.rst, every row met, on the netlists of run
-B; they have not been rerun with the blocks drawn.
+the switch drain at 3.6 V) are recorded in doc/corners.rst, every row met with every block drawn
+and extracted (run M). The core's edge time at ss_hot_vsw, 0.494 ns, is 3 ps over that of ss_hot.
 
 The switch-gate charge misses the project's own bound of 15 pC. The bound came from a hand
 estimate of 5.5 pF for the switch, and three recorded attempts in doc/gate_charge/ (the switch
