@@ -152,16 +152,19 @@ model bench that had stopped it in run J). SLOW is low in every row of the table
 extracted blocks simulate the Schmitt trigger, the power-down control and the core each as
 extracted from its own layout, with its wiring capacitance; the straps between the blocks are in
 the macro's own run only (macro delay 1.790 ns at ss_hot against 1.770 ns here). The core edge
-time simulates the core alone.
+time simulates the core alone. The plots, the threshold law, the power-down current and the
+jitter estimate below come from run N, on the same extracted blocks as run J: ``signoff sim
+signoff/astgate.toml BENCH --corner C --samples 0`` on the sources of commit b9b1430, for the
+benches switching (tt and ss_hot), wake, powerdown and model (each at the five corners).
 
 .. include:: datasheet_table.rst
 
 The switch-gate charge is a figure of the load, not of the driver. It misses the 15 pC lower bound
 of the project's own row, which came from a hand estimate, because the kit's model of the specified
 switch takes 14.66 pC even from an ideal ramp (doc/gate_charge/ holds the three records). Other
-figures of run B at tt on the same circuit: dead times at the output gates of 177 ps on the rising
-edge and 151 ps on the falling edge (254 ps and 223 ps at ss_hot), and clamp crowbar charge under
-1e-4 pC at every corner.
+figures of run N: dead times between segment A's output gates of 218 ps on the rising edge and
+197 ps on the falling edge at tt (312 ps and 295 ps at ss_hot), and a clamp crowbar charge in the
+wake bench under 1e-4 pC at every corner.
 
 Input thresholds
 ----------------
@@ -179,7 +182,7 @@ a gain that lump the width and threshold terms of equation (2) from the VTH poin
    V_{TL} = V_{tn} + \frac{V_{DD} - |V_{tp}| - V_{tn}}{1 + \sqrt{r}}, \qquad
    V_{TH} = a + b \, \frac{V_{DD} + |V_{tp}| - V_{PX}}{2 V_{DD} + 2 |V_{tp}| - V_{PX}}
 
-.. list-table:: Fitted law at tt (run E)
+.. list-table:: Fitted law at tt (run N)
    :header-rows: 1
 
    * - Vtn
@@ -191,13 +194,13 @@ a gain that lump the width and threshold terms of equation (2) from the VTH poin
      - VTL residual, rms
    * - 0.602 V
      - 0.591 V
-     - 7.02
-     - -0.050 V
-     - 4.48 V
-     - 32.3 mV
+     - 7.01
+     - -0.095 V
+     - 4.65 V
+     - 33.7 mV
      - 1.6 mV
 
-.. list-table:: Thresholds at tt against VPX (run E, transistors)
+.. list-table:: Thresholds at tt against VPX (run N, transistors)
    :header-rows: 1
 
    * - VPX (V)
@@ -208,10 +211,10 @@ a gain that lump the width and threshold terms of equation (2) from the VTH poin
      - 2.64
      - 3.3
    * - VTH (V)
-     - 2.128
-     - 2.017
-     - 1.766
-     - 1.384
+     - 2.166
+     - 2.052
+     - 1.792
+     - 1.395
      - 1.191
      - 1.190
    * - VTL (V)
@@ -222,23 +225,26 @@ a gain that lump the width and threshold terms of equation (2) from the VTH poin
      - 1.178
      - 1.176
 
-The form of equation (2) follows the simulated curve within 32 mV rms but cannot follow its
-S shape. It puts VTH at VPX = 0 at 2.19 V against 2.13 V simulated, and the range at 1.01 V
-against 0.94 V. The fitted values are the typical values that ``make law-check`` holds (within
-0.1 V). Over the corners the fitted VTH(0) runs from 1.90 V (fs_hot) to 2.45 V (ff_cold, 3.6 V).
+The form of equation (2) follows the simulated curve within 34 mV rms but cannot follow its
+S shape. It puts VTH at VPX = 0 at 2.23 V against 2.17 V simulated, and the range at 1.05 V
+against 0.98 V. ``make law-check`` holds the fitted law at tt within 0.1 V of 2.19 V and 1.01 V,
+the values of the same fit with the Schmitt trigger schematic (run E, ``make model-sweep`` on
+commit 6f43414), and run N's fit lies 0.04 V above both. Over the corners the fitted VTH(0) runs
+from 1.93 V (fs_hot) to 2.51 V (ff_cold, 3.6 V).
 
 .. figure:: thresholds_tt.png
 
-   VTH and VTL against VPX at tt, transistors and fitted law. Run E: ``make model-sweep`` on commit
-   6f43414, which runs the model bench at tt; drawn by doc/plot_thresholds.py.
+   VTH and VTL against VPX at tt, transistors and fitted law, every block extracted. Run N, the
+   model bench at tt; drawn by doc/plot_thresholds.py.
 
 Switching
 ---------
 
 .. figure:: switching_tt.png
 
-   One PWM cycle at tt with the core extracted. Run B: ``signoff run signoff/astgate.toml`` on
-   commit 670b288, whose circuit is that of run D; drawn by doc/plot_switching.py.
+   One PWM cycle at tt with every block extracted: IN, segment A's output gates PG and NG and the
+   switch gate SG above, the channel currents of the output pMOS and nMOS and the current into
+   the switch gate below. Run N, bench switching; drawn by doc/plot_switching.py.
 
 Delay and duty-cycle distortion
 -------------------------------
@@ -421,14 +427,14 @@ next low of S, so the first pulse at SG is whole. PD asserted during a PWM high 
 SG: DRV falls as the latch resets, and the clamp takes over once PG is sensed high. Every bench starts with PD high,
 and so should the system, because the latch has no defined state at power-up with PD low.
 
-Supply current in power-down is 0.068 uA to 0.122 uA at 100 C over the corners (run D, VDDH and
-VDDO together, taken from a transient at least 1 us into power-down).
+Supply current in power-down is 0.075 uA (ss_hot) to 0.127 uA (ff_cold) at 100 C over the corners
+(run N, VDDH and VDDO together, taken from a transient at least 1 us into power-down).
 
 .. figure:: wake_tt.png
 
    PD released during a PWM high (30 ns), asserted during a high (62 ns), released inside a 10 %
-   pulse (100.5 ns) and inside a 90 % pulse (164 ns) at tt, extracted core. Run F: ``signoff sim
-   signoff/astgate.toml wake --corner tt`` on commit 6f43414; drawn by doc/plot_wake.py.
+   pulse (100.5 ns) and inside a 90 % pulse (164 ns) at tt, every block extracted. Run N, bench
+   wake; drawn by doc/plot_wake.py.
 
 Jitter estimate
 ---------------
@@ -437,10 +443,10 @@ ngspice has no noise in transient, so the edge jitter is an estimate from .noise
 measured. The input-referred noise of the Schmitt trigger is taken at each threshold, on a copy
 with its feedback opened so that the operating point is stable at the trip, with the 100 ohm source
 resistor and the 10 kohm VPX resistor included (their noise was checked against 4kTR). Integrated
-from 1 MHz to 709 MHz (the Schmitt trigger's own bandwidth), it is 204 uV rms at VTH and 132 uV rms
-at VTL at tt. Over the pin's slope at the threshold this gives an estimate of 15.5 fs rms on the
-rising edge and 10.0 fs rms on the falling edge (run E), and 15 fs to 17 fs on the rising edge at
-every corner (run D). Jitter of the PWM source and of the supplies is not included and will dominate
+from 1 MHz to 685 MHz (the Schmitt trigger's own bandwidth), it is 204 uV rms at VTH and 130 uV rms
+at VTL at tt. Over the pin's slope at the threshold this gives an estimate of 15.4 fs rms on the
+rising edge and 9.8 fs rms on the falling edge at tt, and 15 fs to 17 fs on the rising edge over the
+five corners (run N). Jitter of the PWM source and of the supplies is not included and will dominate
 in a system.
 
 Layout

@@ -76,6 +76,7 @@ same blocks before the split.
 | K | `signoff sim signoff/astgate.toml model` and `slow_toggle` at each corner | commit 7dc8721 | as J |
 | L | `make model-sweep` | sources of commit dc605fb | the model bench at tt on the extracted blocks, and the model's PWM sweep in both modes |
 | M | `make crossings`, and `signoff sim signoff/astgate_core.toml core` at tt, ss_hot and ff_cold | commit b9b1430 | the crossing corners of doc/corners.rst, every block drawn and extracted |
+| N | `signoff sim signoff/astgate.toml BENCH --corner C --samples 0`: switching at tt and ss_hot, model, powerdown and wake at the five corners; then `make law-check` | sources of commit b9b1430 | every block drawn and extracted, as run J; the datasheet's plots, threshold law, power-down current and jitter estimate |
 
 | Figure | Limit | Segmented, every block extracted (run J) | Before the split (run G) |
 |---|---|---|---|
@@ -150,7 +151,8 @@ SG and the VDDO current over one cycle in each mode at tt (run J), drawn by doc/
 
 ![switching at tt](doc/switching_tt.png)
 
-One PWM cycle at tt on the extracted core (run B), drawn by doc/plot_switching.py.
+One PWM cycle at tt with every block extracted (run N), drawn by doc/plot_switching.py. PG and NG
+are segment A's output gates.
 
 ![layout of astgate_core](doc/astgate_core_layout.png)
 
