@@ -11,7 +11,7 @@ The trial set the output stage and every device of astgate_nog gated by PG, PGB,
 M29, M10, M30, M11, M31, M12, M32 of the interlock's sense gates, and M19, M33, M20, M34 of the
 clamp's PGHIN sense) to 0.5 um pMOS and 0.6 um nMOS. The predriver and the final NAND and NOR
 stages kept their lengths and widths. Three sizings were tried on the schematic only. No layout was
-drawn for them.
+drawn for them, and their schematics were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -21,31 +21,26 @@ drawn for them.
      - Output nMOS, A and B
      - Clamp
      - Sense series pairs (M9, M29 and M12, M32)
-     - Commit
    * - today
      - 90u and 210u at 0.4u
      - 50u and 100u at 0.45u
      - 20u at 0.45u
      - 30u at 0.4u and 24u at 0.45u
-     - f5a28cc
    * - 1, widths kept
      - 90u and 210u at 0.5u
      - 50u and 100u at 0.6u
      - 20u at 0.6u
      - 30u at 0.5u and 24u at 0.6u
-     - 0290afe
    * - 2, gate area kept
      - 72u and 168u at 0.5u
      - 37.5u and 75u at 0.6u
      - 20u at 0.6u
      - 30u at 0.5u and 24u at 0.6u
-     - b4c8e81
    * - 3, sense W/L kept
      - 80u and 187u at 0.5u
      - 45u and 90u at 0.6u
      - 20u at 0.6u
      - 37.5u at 0.5u and 32u at 0.6u
-     - 953494f
 
 Segment A stays 0.30 of the pMOS width in every sizing, so the slow mode's peak-current ratio keeps
 its margin. Each sizing and today's design were run on the schematic with the same commands, at
