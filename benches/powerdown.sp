@@ -1,16 +1,18 @@
 astgate_driver power-down and wake with the pwm held low
 .include benches/driver_fixture.spice
 
-* pd: start-up reset, armed at 5 ns, asserted at 50 ns, held 1.1 us, released at 1150 ns
-vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.25n 0 50n 0 50.25n {vdd} 1150n {vdd} 1150.25n 0)
+* pd: start-up reset, armed at 5 ns, asserted at 50 ns, held 1.11 us, released at 1160 ns. The
+* current is averaged from 1 us after entry over at least 100 ns, and the extra 10 ns keep that
+* window clear of the sub-picosecond shifts of the PD crossings that a change of load brings.
+vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.25n 0 50n 0 50.25n {vdd} 1160n {vdd} 1160.25n 0)
 
 * slow tied low: the specified full-strength mode
 vslow slow_src 0 0
 
 * pwm low throughout, one rising edge 5 ns after the release
-vpwm pwm_src 0 pwl(0 0 1155n 0 1155.25n {vdd})
+vpwm pwm_src 0 pwl(0 0 1165n 0 1165.25n {vdd})
 
-.tran 20p 1165n 0 1n
+.tran 20p 1175n 0 1n
 
 .control
 set num_threads=1

@@ -103,12 +103,12 @@ N 330 1720 330 1960 {lab=VSS}
 N 320 1750 320 1810 {lab=HSTACK}
 N 320 1840 320 1870 {lab=VSS}
 N 320 1870 320 1960 {lab=VSS}
-N 240 1540 240 1720 {lab=PD}
+N 240 1540 240 1630 {lab=PD}
 N 240 1540 280 1540 {lab=PD}
-N 240 1720 280 1720 {lab=PD}
+N 240 1720 280 1720 {lab=ARM_N}
 N 180 1630 240 1630 {lab=PD}
 N 640 1540 680 1540 {lab=ARM_N}
-N 240 1840 280 1840 {lab=ARM_N}
+N 240 1840 280 1840 {lab=PD}
 N 1220 1460 1220 1510 {lab=VDDH}
 N 1220 1510 1220 1540 {lab=VDDH}
 N 1220 1570 1220 1810 {lab=HOLD}
@@ -144,7 +144,8 @@ C {lab_wire.sym} 320 1120 0 1 {name=l16 lab=GATE}
 C {lab_pin.sym} 100 1460 0 0 {name=l17 lab=VDDH}
 C {lab_pin.sym} 180 1630 0 0 {name=l18 lab=PD}
 C {lab_pin.sym} 640 1540 0 0 {name=l19 lab=ARM_N}
-C {lab_pin.sym} 240 1840 0 0 {name=l20 lab=ARM_N}
+C {lab_pin.sym} 240 1720 0 0 {name=l20 lab=ARM_N}
+C {lab_pin.sym} 240 1840 0 0 {name=l23 lab=PD}
 C {lab_wire.sym} 560 1620 0 0 {name=l21 lab=HOLD_N}
 C {lab_wire.sym} 320 1780 0 1 {name=l22 lab=HSTACK}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 80 0 0 {name=M1 l=0.4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -182,9 +183,10 @@ T {1u/0.4u ng=1, hold is not timing critical} 400 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1540 0 0 {name=M16 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1u/0.4u ng=1, hold is not timing critical} 800 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1720 0 0 {name=M17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1u/0.45u ng=1, hold is not timing critical} 400 1690 0 0 0.2 0.2 {}
+T {1u/0.45u ng=1, arm_n device next to hold_n,
+so hstack charges high while armed} 400 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1840 0 0 {name=M18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1u/0.45u ng=1, hold is not timing critical} 400 1810 0 0 0.2 0.2 {}
+T {1u/0.45u ng=1, pd device at vss} 400 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1540 0 0 {name=M19 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2u/0.4u ng=1, drives two schmitt gates} 1300 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1840 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

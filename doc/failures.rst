@@ -193,3 +193,46 @@ Slow core swallowed the model's longest pulse
    The model bench's pulse sweep of the core stopped at 1.6 ns, which the slow core did not pass
    whole at ss_hot ("core_slow passes no high pulse up to 1.6 ns whole"). The sweep now reaches
    2.7 ns in 6 ns slots.
+
+Floating stack node in the HOLD_N NAND
+   In the NAND that makes HOLD_N, M17 (gate PD) stood at HOLD_N over M18 (gate ARM_N) at VSS.
+   While armed both are off, and PD's fall at wake left their shared node HSTACK at about -0.2 V,
+   where it stayed. M17 then held 3.53 V from drain to source through the whole switching run of
+   the stress bench at tt, over 3.31 V in 99.96 % of the cycles, and it was the worst device of
+   pdctl at every corner. The two gates were exchanged in the schematic and the layout, so the
+   ARM_N device now stands at HOLD_N and the PD device at VSS. At wake HSTACK follows HOLD_N up
+   until ARM_N falls, and then stays between the rails (-0.05 V to 2.39 V at tt). The figures below come from
+   ``signoff sim signoff/astgate.toml stress switching powerdown wake --corner tt,ss_hot,ff_cold
+   --samples 0``. The excess is the largest device voltage less VDDH, for the macro
+   (stress_excess_v) and for the worst device of pdctl in the bench's device report.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - Macro excess, tt / ss_hot / ff_cold
+        - pdctl excess, tt / ss_hot / ff_cold
+        - pdctl's worst device
+        - Delay at ss_hot, rising / falling
+      * - before
+        - 0.315 / 0.302 / 0.333 V
+        - 0.229 / 0.210 / 0.234 V
+        - M17, drain to source
+        - 1.725 / 1.770 ns
+      * - gates exchanged
+        - 0.315 / 0.302 / 0.333 V
+        - 0.199 / 0.185 / 0.214 V
+        - M22 (CLAMP inverter), gate ARM to CLAMP
+        - 1.725 / 1.770 ns
+
+   The change was kept. The macro's excess did not move, because the core's NGOFF sets it, and
+   pdctl's worst is now set by ARM, which rises over VDDH at each rising edge of S.
+
+Power-down current window at its minimum
+   The powerdown bench held PD for exactly 1.1 us, and the power-down current is averaged from 1 us
+   after entry to the release, over a window of at least 100 ns. The window was 100.0002 ns at tt.
+   With the gates of the HOLD_N NAND exchanged (above), PD's load changed and the window came to
+   99.9999 ns at tt and ss_hot, so i_pd_ua was not computed. PD is now released at 1160 ns (held
+   1.11 us) and the PWM edge follows at 1165 ns. With the exchanged gates, the wake delay at tt
+   read 1.2294 ns against 1.2296 ns before both changes, and SG stayed at 1.5 mV. The current at tt
+   read 0.078 uA against 0.088 uA, and the two changes were not run apart.

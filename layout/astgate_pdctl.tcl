@@ -116,8 +116,8 @@ foreach {name w nf x nets gate at} {
 
 # nMOS row
 foreach {name w nf x nets gate at} {
-    M17  1 1  1.30 {HSTACK HOLD_N}               PD     0
-    M18  1 1  2.93 {HSTACK VSS}                  ARM_N  1
+    M18  1 1  1.30 {VSS HSTACK}                  PD     0
+    M17  1 1  2.93 {HOLD_N HSTACK}               ARM_N  1
     M20  1 1  4.56 {HOLD VSS}                    HOLD_N 1
     M5   1 1  6.19 {ARM KEEP}                    S      1
     M4   1 1  8.42 {VSS ARM}                     PD     0
