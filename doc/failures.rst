@@ -228,6 +228,46 @@ Floating stack node in the HOLD_N NAND
    The change was kept. The macro's excess did not move, because the core's NGOFF sets it, and
    pdctl's worst is now set by ARM, which rises over VDDH at each rising edge of S.
 
+ARM kicked over VDDH by S
+   While armed, ARM is held high only through the series pair M1 and M3, and it rose 0.18 V over
+   VDDH at each rising edge of S at tt. Its Metal3 track ran beside the track of S for 9.8 um, and
+   the extraction gave 2.35 fF between them. The devices gated by ARM (the CLAMP inverter, the
+   DRV_N NAND's M12 and the latch) took the kick, with 3.50 V from ARM to CLAMP at tt. The tracks
+   of the channel were put in a new order, from the nMOS row up: CLAMP, ARM_N, HOLD_N, DRV_N, S,
+   PD, DRV, ARM and HOLD. ARM now lies beside HOLD, which is quiet while armed, and PD no longer
+   lies beside HOLD_N. The extracted capacitance from S to ARM fell to 1.17 fF, the rest being the
+   overlap of M2 and M5 (gate S, drain ARM) and their drops on Metal2. Figures from the same
+   command, on top of the exchanged gates above:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - Macro excess, tt / ss_hot / ff_cold
+        - pdctl excess, tt / ss_hot / ff_cold
+        - pdctl's worst device
+        - Delay at ss_hot, rising / falling
+      * - gates exchanged
+        - 0.315 / 0.302 / 0.333 V
+        - 0.199 / 0.185 / 0.214 V
+        - M22, gate ARM to CLAMP
+        - 1.725 / 1.770 ns
+      * - tracks reordered
+        - 0.315 / 0.302 / 0.334 V
+        - 0.147 / 0.134 / 0.159 V
+        - M22, gate ARM to CLAMP
+        - 1.723 / 1.768 ns
+
+   With both changes, pdctl's own row (S to DRV, ``signoff run signoff/astgate_pdctl.toml``) reads
+   0.1445 ns at ss_hot against 0.1433 ns before them, within its 0.15 ns.
+
+   The change was kept. ARM's kick is 0.144 V at tt, and pdctl is still over the 0.1 V of
+   stress_excess_v. At tt every device on ARM follows the kick (M3, M4, M7, M8, M12, M21 and M22,
+   3.43 V to 3.45 V). M5 holds 3.44 V from ARM to KEEP at the first rising edge of S after wake,
+   because ARM_N's fall at wake leaves KEEP, the node between M5 and M6, at -0.2 V. M6, M2, M16
+   and M17 reach 3.41 V to 3.42 V at wake or at power-down entry, where ARM_N overshoots to 3.41 V
+   and undershoots to -0.08 V. No change has been tried for KEEP or ARM_N.
+
 Power-down current window at its minimum
    The powerdown bench held PD for exactly 1.1 us, and the power-down current is averaged from 1 us
    after entry to the release, over a window of at least 100 ns. The window was 100.0002 ns at tt.

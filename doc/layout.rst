@@ -94,8 +94,10 @@ The power-down control
 astgate_pdctl is 26.3 um by 16.0 um (421 um2): one pMOS row in one n-well under the VDDH rail and
 one nMOS row over the VSS rail, each rail 1.2 um of Metal1 and Metal2 with a tie strip under it.
 The devices stand in columns with each pMOS above its nMOS partner, so every gate and drain drops
-on Metal2 straight into a channel of nine Metal3 tracks. The nets inside one row (SET, KEEP, GATE
-and HSTACK) are strapped on Metal2. PD has its pad at the left end of its track, and S, HOLD, DRV
+on Metal2 straight into a channel of nine Metal3 tracks. From the nMOS row up, the tracks carry
+CLAMP, ARM_N, HOLD_N, DRV_N, S, PD, DRV, ARM and HOLD. This order keeps ARM, which is held high
+only through two series pMOS, away from S, DRV and DRV_N, which switch every cycle, and keeps PD
+away from HOLD_N. The nets inside one row (SET, KEEP, GATE and HSTACK) are strapped on Metal2. PD has its pad at the left end of its track, and S, HOLD, DRV
 and CLAMP leave the channel on Metal2 at the right for pads on the right edge.
 
 The core

@@ -18,7 +18,9 @@ set pitch(n) 0.83
 set rail 1.2
 set n_edge 4.1
 set track 0.6
-set tracks {ARM_N HOLD_N PD CLAMP DRV_N DRV ARM S HOLD}
+# ARM is held high only through two series pMOS, so its track lies away from S, DRV and DRV_N,
+# which switch every cycle. PD lies away from HOLD_N for the same reason.
+set tracks {CLAMP ARM_N HOLD_N DRV_N S PD DRV ARM HOLD}
 set track_base 4.6
 foreach net $tracks index [lsearch -all $tracks *] {
     set y_track($net) [expr {$track_base + $index * $track}]
