@@ -457,7 +457,7 @@ Layout
    astgate_driver as built by ``make layout``, drawn by doc/plot_layout.py. doc/layout.rst
    describes it.
 
-The macro measures 220.7 um by 65.5 um, 14458 um2 (run J), with the Schmitt trigger (332 um2) and
+The macro measures 220.7 um by 65.5 um, 14458 um2 (run J), with the Schmitt trigger (524 um2 with its VPX decap) and
 the power-down control (421 um2) in a column at its left and the core (12132 um2) beside them. IN,
 VPX, PD and SLOW are Metal3 pins on the left edge, SG a 15.2 um Metal5 pin on the right edge, VDDH and
 VDDO Metal2 and Metal3 rails along the top edge, and VSS and VSSO along the bottom edge, each 4 um
@@ -468,9 +468,11 @@ ring.
 Choosing the VPX resistor
 -------------------------
 
-VPX drives only the gate of the VPX device, so it draws no DC current and any source between 0 and
-VDDH sets VTH. The resistor filters the charge that the VPX device's gate capacitance couples in
-when the trigger switches. Every figure here was taken with 10 kohm of rppd between an ideal source
+VPX drives only the gate of the VPX device and a 0.5 pF decap inside the macro, so it draws no DC
+current and any source between 0 and VDDH sets VTH. The decap and the resistor hold the charge that
+the VPX device's gate capacitance couples in when the trigger switches: without the decap VPX fell
+0.34 V below VSS at each input edge and 0.59 V at power-down entry at tt, through 10 kohm. With
+10 kohm, VPX settles to a new value with a time constant of about 5 ns. Every figure here was taken with 10 kohm of rppd between an ideal source
 and the pin. Other values have not been characterised. For a fixed VTH, a divider from VDDH whose
 Thevenin resistance is near 10 kohm gives the characterised condition. VPX = VDDH gives the single
 threshold VTL, and VPX = 0 the highest VTH.

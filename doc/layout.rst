@@ -77,7 +77,7 @@ the LEF (CLASS BLOCK, the size above, every port on its metal), which signoff's 
 The Schmitt input
 -----------------
 
-astgate_schmitt is 20.45 um by 16.22 um (332 um2). Its thresholds rest on the ratio of the input
+astgate_schmitt is 20.45 um by 25.62 um (524 um2). Its thresholds rest on the ratio of the input
 pMOS M2 and the VPX pair M3 and M4 to the input nMOS M5, so these are matched. The pMOS row under
 VDDH holds M2 and the pair in one n-well, all in 2.5 um fingers of one orientation, in the order
 M3 M4 M2 M4 M3, so that each half of the pair has its centroid on M2, with a dummy tied to VDDH at
@@ -87,6 +87,11 @@ VSS in the bottom row, followed by M8 and M6, and the output pMOS M7 and the hol
 pMOS row. Gates and drains reach a channel of six Metal3 tracks on Metal2, and the tracks of IN and
 VPX end in pads on the left edge, those of OUT and HOLD on the right edge. The width of the VPX pair
 is one row of the script's table.
+
+Above the VDDH rail stands the VPX decap M9, a pMOS of four 7 um fingers 4 um long with its source,
+drain and ring on VDDH, its ring strapped to the rail like the rows' rings, and the n-well filled
+between it and the pMOS row. Its far gate bar is reached from the VPX track by a Metal4 riser that
+crosses the pMOS row's Metal3 straps, and the cell stays below the macro's SLOW strap.
 
 The power-down control
 ----------------------
