@@ -33,7 +33,7 @@ N 720 650 720 680 {lab=VDDH}
 N 720 710 720 770 {lab=NGM}
 N 720 800 730 800 {lab=VDDH}
 N 730 800 730 600 {lab=VDDH}
-N 640 800 680 800 {lab=PGON}
+N 640 800 680 800 {lab=NB}
 N 720 830 720 880 {lab=NG}
 N 320 880 720 880 {lab=NG}
 N 720 880 1800 880 {lab=NG}
@@ -45,8 +45,8 @@ N 720 980 720 1010 {lab=VSS}
 N 720 1010 720 1060 {lab=VSS}
 N 640 980 680 980 {lab=PGON}
 N 0 830 240 830 {lab=NB}
-N 240 680 240 980 {lab=NB}
-N 240 680 680 680 {lab=NB}
+N 240 830 240 980 {lab=NB}
+N 640 680 680 680 {lab=PGON}
 N 240 980 280 980 {lab=NB}
 N 180 1200 720 1200 {lab=VDDH}
 N 180 1660 730 1660 {lab=VSS}
@@ -77,7 +77,7 @@ N 720 1850 720 1880 {lab=VDDH}
 N 720 1910 720 1970 {lab=NGMB}
 N 720 2000 730 2000 {lab=VDDH}
 N 730 2000 730 1800 {lab=VDDH}
-N 640 2000 680 2000 {lab=PGON}
+N 640 2000 680 2000 {lab=NBB}
 N 720 2030 720 2080 {lab=NGB}
 N 320 2080 720 2080 {lab=NGB}
 N 720 2080 1800 2080 {lab=NGB}
@@ -89,8 +89,8 @@ N 720 2180 720 2210 {lab=VSS}
 N 720 2210 720 2260 {lab=VSS}
 N 640 2180 680 2180 {lab=PGON}
 N 0 2030 240 2030 {lab=NBB}
-N 240 1880 240 2180 {lab=NBB}
-N 240 1880 680 1880 {lab=NBB}
+N 240 2030 240 2180 {lab=NBB}
+N 640 1880 680 1880 {lab=PGON}
 N 240 2180 280 2180 {lab=NBB}
 N 180 2400 1430 2400 {lab=VDDH}
 N 180 2860 1420 2860 {lab=VSS}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 640 260 0 0 {name=l3 lab=NGOFF}
 C {lab_wire.sym} 720 320 0 1 {name=l4 lab=PGM}
 C {lab_pin.sym} 180 600 0 0 {name=l5 lab=VDDH}
 C {lab_pin.sym} 180 1060 0 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 640 800 0 0 {name=l7 lab=PGON}
+C {lab_pin.sym} 640 800 0 0 {name=l7 lab=NB}
 C {lab_pin.sym} 640 980 0 0 {name=l8 lab=PGON}
 C {lab_wire.sym} 720 740 0 1 {name=l9 lab=NGM}
 C {lab_pin.sym} 180 1200 0 0 {name=l10 lab=VDDH}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 640 1460 0 0 {name=l13 lab=NGOFF}
 C {lab_wire.sym} 720 1520 0 1 {name=l14 lab=PGMB}
 C {lab_pin.sym} 180 1800 0 0 {name=l15 lab=VDDH}
 C {lab_pin.sym} 180 2260 0 0 {name=l16 lab=VSS}
-C {lab_pin.sym} 640 2000 0 0 {name=l17 lab=PGON}
+C {lab_pin.sym} 640 2000 0 0 {name=l17 lab=NBB}
 C {lab_pin.sym} 640 2180 0 0 {name=l18 lab=PGON}
 C {lab_wire.sym} 720 1940 0 1 {name=l19 lab=NGMB}
 C {lab_pin.sym} 180 2400 0 0 {name=l20 lab=VDDH}
@@ -244,9 +244,9 @@ T {17u/0.45u ng=2, late input sits next to pg} 800 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 380 0 0 {name=M4 l=0.45u w=17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {17u/0.45u ng=2, a third of the full stack for 90u} 800 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 680 0 0 {name=M5 l=0.4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {24u/0.4u ng=3, a third of the full stack for 50u} 800 650 0 0 0.2 0.2 {}
+T {24u/0.4u ng=3, late input at the rail keeps its edge off ng} 800 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=M6 l=0.4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {24u/0.4u ng=3, late input sits next to ng} 800 770 0 0 0.2 0.2 {}
+T {24u/0.4u ng=3, a third of the full stack for 50u} 800 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 980 0 0 {name=M7 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {5u/0.45u ng=1, fast unconditional ng turn off} 400 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 980 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -260,9 +260,9 @@ T {33u/0.45u ng=4, late input sits next to pgb} 800 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1580 0 0 {name=M24 l=0.45u w=33u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {33u/0.45u ng=4, two thirds of the stack for 210u} 800 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1880 0 0 {name=M25 l=0.4u w=47u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {47u/0.4u ng=5, two thirds of the stack for 100u} 800 1850 0 0 0.2 0.2 {}
+T {47u/0.4u ng=5, late input at the rail keeps its edge off ngb} 800 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 2000 0 0 {name=M26 l=0.4u w=47u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {47u/0.4u ng=5, late input sits next to ngb} 800 1970 0 0 0.2 0.2 {}
+T {47u/0.4u ng=5, two thirds of the stack for 100u} 800 1970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2180 0 0 {name=M27 l=0.45u w=11u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {11u/0.45u ng=2, fast unconditional ngb turn off} 400 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 2180 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -303,3 +303,5 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2300 3260 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 mod
 T {2u/0.45u ng=1, trips only once both pmos are off} 2360 3220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 3380 0 0 {name=M34 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {2u/0.45u ng=1, trips only once both pmos are off} 2360 3400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 680 0 0 {name=l45 lab=PGON}
+C {lab_pin.sym} 640 1880 0 0 {name=l46 lab=PGON}

@@ -198,12 +198,12 @@ set x_top [row p 0.4 top $x_nog {
     nog_p31  1.5 1 PGON   VDDH  PGB    inner
     nog_p9   30  3 local  VDDH  NG     inner
     nog_p29  30  3 NGOFF  local NGB    outer
-    nog_p5   24  3 local  VDDH  NB     inner
-    nog_p6   24  3 NG     local PGON   outer
+    nog_p5   24  3 local  VDDH  PGON   inner
+    nog_p6   24  3 NG     local NB     outer
     nog_p2    2  1 PG     VDDH  NGOFF  inner
     nog_p1   13  2 PG     VDDH  PA     inner
-    nog_p25  47  5 local  VDDH  NBB    inner
-    nog_p26  47  5 NGB    local PGON   outer
+    nog_p25  47  5 local  VDDH  PGON   inner
+    nog_p26  47  5 NGB    local NBB    outer
     nog_p22   2  1 PGB    VDDH  NGOFF  inner
     nog_p21  27  3 PGB    VDDH  PAB    inner
 }]
