@@ -18,7 +18,9 @@ set pitch(n) 0.83
 set rail 1.2
 set n_edge 4.1
 set track 0.6
-set tracks {ARM_N HOLD_N PD CLAMP DRV_N DRV ARM S HOLD}
+# ARM is held high only through two series pMOS, so its track lies away from S, DRV and DRV_N,
+# which switch every cycle. PD lies away from HOLD_N for the same reason.
+set tracks {CLAMP ARM_N HOLD_N DRV_N S PD DRV ARM HOLD}
 set track_base 4.6
 foreach net $tracks index [lsearch -all $tracks *] {
     set y_track($net) [expr {$track_base + $index * $track}]
@@ -116,8 +118,8 @@ foreach {name w nf x nets gate at} {
 
 # nMOS row
 foreach {name w nf x nets gate at} {
-    M17  1 1  1.30 {HSTACK HOLD_N}               PD     0
-    M18  1 1  2.93 {HSTACK VSS}                  ARM_N  1
+    M18  1 1  1.30 {VSS HSTACK}                  PD     0
+    M17  1 1  2.93 {HOLD_N HSTACK}               ARM_N  1
     M20  1 1  4.56 {HOLD VSS}                    HOLD_N 1
     M5   1 1  6.19 {ARM KEEP}                    S      1
     M4   1 1  8.42 {VSS ARM}                     PD     0

@@ -75,6 +75,8 @@ same blocks before the split.
 | J | `bash .ci/run` on a fresh clone with an empty HOME, 30 min 16 s on 8 cores with two cores busy with other simulations | commit ea548df | the segmented output stage and SLOW, every block drawn and extracted, five planted faults; SIGNOFF PASS for the core, Schmitt, pdctl and macro; the driver's run ended SIGNOFF FAIL only because the model bench stopped on a fault of its own script (fixed in 7dc8721) |
 | K | `signoff sim signoff/astgate.toml model` and `slow_toggle` at each corner | commit 7dc8721 | as J |
 | L | `make model-sweep` | sources of commit dc605fb | the model bench at tt on the extracted blocks, and the model's PWM sweep in both modes |
+| M | `make crossings`, and `signoff sim signoff/astgate_core.toml core` at tt, ss_hot and ff_cold | commit b9b1430 | the crossing corners of doc/corners.rst, every block drawn and extracted |
+| N | `signoff sim signoff/astgate.toml BENCH --corner C --samples 0`: switching at tt and ss_hot, model, powerdown and wake at the five corners; then `make law-check` | sources of commit b9b1430 | every block drawn and extracted, as run J; the datasheet's plots, threshold law, power-down current and jitter estimate |
 
 | Figure | Limit | Segmented, every block extracted (run J) | Before the split (run G) |
 |---|---|---|---|
@@ -133,8 +135,8 @@ while S is high reads 1887 failures in the logic bench; and in the core's own ru
 nMOS drawn without their substrate ties fail drc on LU.b.
 
 The crossing corners (slow and cold, fast and hot at low supply, passives against transistors, and
-the switch drain at 3.6 V) are recorded in doc/corners.rst, every row met, on the netlists of run
-B; they have not been rerun with the blocks drawn.
+the switch drain at 3.6 V) are recorded in doc/corners.rst, every row met with every block drawn
+and extracted (run M). The core's edge time at ss_hot_vsw, 0.494 ns, is 3 ps over that of ss_hot.
 
 The switch-gate charge misses the project's own bound of 15 pC. The bound came from a hand
 estimate of 5.5 pF for the switch, and three recorded attempts in doc/gate_charge/ (the switch
@@ -149,7 +151,8 @@ SG and the VDDO current over one cycle in each mode at tt (run J), drawn by doc/
 
 ![switching at tt](doc/switching_tt.png)
 
-One PWM cycle at tt on the extracted core (run B), drawn by doc/plot_switching.py.
+One PWM cycle at tt with every block extracted (run N), drawn by doc/plot_switching.py. PG and NG
+are segment A's output gates.
 
 ![layout of astgate_core](doc/astgate_core_layout.png)
 
@@ -222,8 +225,11 @@ Shoot-through on an edge is the integral of max(0, min(i_p, i_n)) over the half 
 edge, where i_p and i_n are the channel currents of the output pMOS and nMOS taken from the device
 models, over the switch-gate charge of that edge. The extraction writes one device a gate stripe
 and renumbers them, so benches/probes.py finds every output finger by its nets in the simulated
-netlist (VDDO to SG, SG to VSSO, and SG to VSS for the clamp) and the bench sums their currents;
-it fails unless the widths add up to 300 um, 150 um and 20 um. The VDDO and VSSO pin currents
+netlist (VDDO to SG, SG to VSSO, and SG to VSS for the clamp) and the bench sums their currents.
+Each role's fingers must add up to that role's width in the core's schematic netlist, which
+`make netlist` writes to build/netlist/astgate_core.spice and the same walker reads, so a resized
+stage needs no edit of the probes. A missing schematic, or one without a role, fails the bench.
+The VDDO and VSSO pin currents
 carry the output devices' gate displacement current and read low (see doc/design_review.rst), so
 the switching bench prints them only for comparison (shoot_rise_pin_pct, shoot_fall_pin_pct).
 Driver energy is the energy from VDDH and VDDO over one period less the switch-gate charge times
