@@ -289,3 +289,202 @@ Power-down current window at its minimum
    1.11 us) and the PWM edge follows at 1165 ns. With the exchanged gates, the wake delay at tt
    read 1.2294 ns against 1.2296 ns before both changes, and SG stayed at 1.5 mV. The current at tt
    read 0.078 uA against 0.088 uA, and the two changes were not run apart.
+
+Output nMOS gates kicked below VSS by the NOR's late input
+   The stress bench puts the output devices within about 0.15 V of VDDH, short of the macro's
+   worst (NGOFF), and the two output devices are limited by different kicks. In each final NOR
+   the pMOS gated by PGON, the late input, stood next to the output (M6 at NG, M26 at NGB). On
+   SG's falling edge PGON falls last, and that device's gate charge pulled NG to -0.060 V at tt
+   on the schematic while PG's rise pushed SG to 3.387 V, so the output nMOS held up to 3.42 V
+   from gate to drain. The two pMOS of each NOR were exchanged in the schematic and in the layout.
+   The PGON device (M5, M25) now stands at VDDH and the NB or NBB device (M6, M26) next to the
+   output, so the late edge reaches NG only through the stack's middle node. The figures below
+   come from ``signoff sim signoff/astgate.toml BENCH --corner CORNER --samples 0`` for the
+   switching, slow and stress benches at each of the five corners, with ``--schematic`` for the
+   schematic rows. An output device's excess is the largest |VGS|, |VGD|, |VGB| or |VDS| of its
+   fingers less VDDH, from the stress bench's own per-device figures, with the fingers picked by
+   their nets (VDDO to SG, SG to VSSO), because the bench's report names only the worst device of
+   each block. The macro's excess is stress_excess_v.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - Output nMOS excess, tt / ss_hot / ff_cold
+        - Output pMOS excess, tt / ss_hot / ff_cold
+        - Macro excess, tt / ss_hot / ff_cold
+        - Delay at ss_hot, rising / falling
+        - Shoot-through at ff_cold, rising / falling
+        - Energy at tt
+      * - before, schematic
+        - 0.123 / 0.115 / 0.134 V
+        - 0.179 / 0.166 / 0.194 V
+        - 0.451 / 0.421 / 0.450 V
+        - 1.557 / 1.568 ns
+        - 0.019 / 0.342 %
+        - 31.64 pJ
+      * - exchanged, schematic
+        - 0.099 / 0.104 / 0.099 V
+        - 0.187 / 0.174 / 0.205 V
+        - 0.467 / 0.398 / 0.476 V
+        - 1.510 / 1.600 ns
+        - 0.008 / 0.173 %
+        - 31.39 pJ
+      * - before, extracted
+        - 0.089 / 0.081 / 0.095 V
+        - 0.132 / 0.125 / 0.143 V
+        - 0.315 / 0.302 / 0.334 V
+        - 1.723 / 1.768 ns
+        - 0.0027 / 0.084 %
+        - 33.00 pJ
+      * - exchanged, extracted
+        - 0.069 / 0.065 / 0.088 V
+        - 0.139 / 0.130 / 0.148 V
+        - 0.321 / 0.306 / 0.339 V
+        - 1.686 / 1.783 ns
+        - 0.0011 / 0.061 %
+        - 32.83 pJ
+
+   The change was kept. NG's lowest point at tt is now -0.038 V on the schematic and -0.024 V
+   extracted, the early NB edge reaching NG through M6 while M8 still holds it. The output nMOS is
+   under 0.1 V at every corner extracted (0.059 V to 0.088 V), and on the schematic reaches
+   0.107 V at sf_cold, where SG's own overshoot (3.107 V at 3.0 V) sets it. The exchange costs the
+   output pMOS 5 mV to 8 mV and the macro 4 mV to 6 mV at every corner extracted, and the slow
+   delay at ss_hot becomes 2.252 ns rising and 2.102 ns falling. Every slow row, slow_toggle and
+   wake_runts hold at every corner extracted, and ``signoff run signoff/astgate_core.toml`` passes
+   drc, lvs and core_edge_time. The planted faults that tie the interlock's inputs follow the new
+   order (segment B's now ties the PGON gates of M25 and M28), and both are still caught
+   extracted at ff_cold: shoot_rise reads 28.0 % with NG's sense tied high, and shoot_fall 17.5 %
+   with segment B's NOR ignoring PGON.
+
+Output pMOS: the NAND's late input moved to VSS
+   PG rises a little over VDDH (3.381 V at tt on the schematic) at the start of SG's rising
+   edge, first as PA rises through M1 and then as NGOFF rises through M3, which stood next to PG.
+   In both final NANDs the NGOFF device and the PA device (M3 and M4, M23 and M24) were exchanged
+   on the schematic, with the NOR as before, and the same benches were run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - Output pMOS excess, tt / ss_hot / ff_cold
+        - Output nMOS excess, tt / ss_hot / ff_cold
+        - Macro excess, tt / ss_hot / ff_cold
+        - Delay at ss_hot, rising / falling
+        - Shoot-through at ff_cold, rising / falling
+        - Energy at tt
+      * - before, schematic
+        - 0.179 / 0.166 / 0.194 V
+        - 0.123 / 0.115 / 0.134 V
+        - 0.451 / 0.421 / 0.450 V
+        - 1.557 / 1.568 ns
+        - 0.019 / 0.342 %
+        - 31.64 pJ
+      * - NAND exchanged, schematic
+        - 0.176 / 0.142 / 0.199 V
+        - 0.157 / 0.138 / 0.175 V
+        - 0.472 / 0.439 / 0.457 V
+        - 1.579 / 1.533 ns
+        - 0.006 / 0.204 %
+        - 31.43 pJ
+
+   PG's peak did not move (3.382 V at tt), because the output pMOS is limited by SG's undershoot
+   and not by PG: its worst figure is VDDO over SG or PGB over SG, with SG at -0.176 V at tt. The
+   output nMOS lost 24 mV to 41 mV. The exchange was not kept and was not drawn.
+
+Output pMOS: NG turned off more slowly
+   The output pMOS is limited by SG's undershoot at the start of its rising edge, which it takes
+   as VDDO over SG and as PG or PGB over SG. About two thirds of the undershoot comes as NG and NGB
+   fall: the output nMOS's channel charge leaves through SG as well as through VSSO, and SG, held
+   only by the switch gate, follows it down. The rest comes as PG falls before the pMOS conducts.
+   A slower fall of NG lets more of the channel charge leave through VSSO. The unconditional NG
+   pull-downs (M7, 5 um, and M27, 11 um in two fingers) were cut on the schematic, with the NOR
+   exchanged as above, in three steps, and the same benches were run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - M7 / M27
+        - Output pMOS excess, tt / ss_hot / ff_cold
+        - Output nMOS excess, tt / ss_hot / ff_cold
+        - Macro excess, tt / ss_hot / ff_cold
+        - Delay at ss_hot, rising / falling
+        - Shoot-through at ff_cold, rising / falling
+        - Energy at tt
+      * - 5 / 11 um (NOR exchanged)
+        - 0.187 / 0.174 / 0.205 V
+        - 0.099 / 0.104 / 0.099 V
+        - 0.467 / 0.398 / 0.476 V
+        - 1.510 / 1.600 ns
+        - 0.008 / 0.173 %
+        - 31.39 pJ
+      * - 3.5 / 7.5 um
+        - 0.169 / 0.150 / 0.166 V
+        - 0.103 / 0.102 / 0.103 V
+        - 0.472 / 0.402 / 0.482 V
+        - 1.579 / 1.599 ns
+        - 0.059 / 0.173 %
+        - 31.11 pJ
+      * - 5 / 5.5 um
+        - 0.154 / 0.134 / 0.134 V
+        - 0.106 / 0.104 / 0.107 V
+        - 0.471 / 0.401 / 0.480 V
+        - 1.612 / 1.599 ns
+        - 0.131 / 0.175 %
+        - 31.02 pJ
+      * - 2.5 / 5.5 um
+        - 0.130 / 0.125 / 0.123 V
+        - 0.107 / 0.104 / 0.108 V
+        - 0.476 / 0.404 / 0.487 V
+        - 1.664 / 1.598 ns
+        - 0.231 / 0.174 %
+        - 30.88 pJ
+
+   At ss_hot the output pMOS falls by 0.3 mV to 0.4 mV for each picosecond added to the rising
+   delay, and the smallest pull-downs still leave it at 0.120 V to 0.136 V (fs_hot to sf_cold)
+   for 154 ps of delay. At the same rate 0.1 V would take about 80 ps more, which would put the
+   extracted rising delay at ss_hot near 1.92 ns, past the 1.85 ns that the slow mode leaves. Not
+   kept, and not drawn.
+
+Output pMOS: NGOFF tripped earlier
+   An earlier NGOFF lets PG fall while NG's tail still keeps the output nMOS conducting, so that
+   the nMOS takes part of the charge that PG's fall couples into SG. NGOFF's series pMOS (M9 and
+   M29) went from 30 um to 45 um in five fingers each, on the schematic with the NOR exchanged,
+   alone and with the slower NG pull-downs above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - Output pMOS excess, tt / ss_hot / ff_cold
+        - Output nMOS excess, tt / ss_hot / ff_cold
+        - Macro excess, tt / ss_hot / ff_cold
+        - Delay at ss_hot, rising / falling
+        - Shoot-through at ff_cold, rising / falling
+        - Energy at tt
+      * - 45 um sense, schematic
+        - 0.178 / 0.164 / 0.173 V
+        - 0.097 / 0.101 / 0.097 V
+        - 0.467 / 0.394 / 0.470 V
+        - 1.492 / 1.623 ns
+        - 0.075 / 0.144 %
+        - 32.03 pJ
+      * - 45 um sense, M27 5.5 um, schematic
+        - 0.130 / 0.126 / 0.131 V
+        - 0.104 / 0.102 / 0.105 V
+        - 0.470 / 0.396 / 0.475 V
+        - 1.588 / 1.622 ns
+        - 0.531 / 0.143 %
+        - 31.65 pJ
+      * - 45 um sense, M7 2.5 um, M27 5.5 um, schematic
+        - 0.120 / 0.118 / 0.120 V
+        - 0.105 / 0.102 / 0.105 V
+        - 0.475 / 0.400 / 0.482 V
+        - 1.647 / 1.621 ns
+        - 1.019 / 0.142 %
+        - 31.61 pJ
+
+   With M7 at 2.5 um and M27 at 5.5 um the output pMOS comes nearest, and still stays at 0.118 V
+   to 0.120 V, over 0.1 V at tt, ss_hot and ff_cold; the rising shoot-through at ff_cold grows to 1.0 %,
+   and the macro's excess, set by NGOFF, does not move. A drawing of this combination was begun
+   and lost, unextracted, when its machine was shut down, and it was not drawn again. Not kept.
