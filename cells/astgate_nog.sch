@@ -18,14 +18,14 @@ N 720 160 720 230 {lab=PG}
 N 720 160 1800 160 {lab=PG}
 N 720 260 730 260 {lab=VSS}
 N 730 260 730 460 {lab=VSS}
-N 640 260 680 260 {lab=NGOFF}
+N 640 380 680 380 {lab=NGOFF}
 N 720 290 720 350 {lab=PGM}
 N 720 380 720 410 {lab=VSS}
 N 720 410 720 460 {lab=VSS}
 N 0 230 240 230 {lab=PA}
-N 240 80 240 380 {lab=PA}
+N 240 80 240 260 {lab=PA}
 N 240 80 280 80 {lab=PA}
-N 240 380 680 380 {lab=PA}
+N 240 260 680 260 {lab=PA}
 N 180 600 730 600 {lab=VDDH}
 N 180 1060 720 1060 {lab=VSS}
 N 720 600 720 650 {lab=VDDH}
@@ -62,14 +62,14 @@ N 720 1360 720 1430 {lab=PGB}
 N 720 1360 1800 1360 {lab=PGB}
 N 720 1460 730 1460 {lab=VSS}
 N 730 1460 730 1660 {lab=VSS}
-N 640 1460 680 1460 {lab=NGOFF}
+N 640 1580 680 1580 {lab=NGOFF}
 N 720 1490 720 1550 {lab=PGMB}
 N 720 1580 720 1610 {lab=VSS}
 N 720 1610 720 1660 {lab=VSS}
 N 0 1430 240 1430 {lab=PAB}
-N 240 1280 240 1580 {lab=PAB}
+N 240 1280 240 1460 {lab=PAB}
 N 240 1280 280 1280 {lab=PAB}
-N 240 1580 680 1580 {lab=PAB}
+N 240 1460 680 1460 {lab=PAB}
 N 180 1800 730 1800 {lab=VDDH}
 N 180 2260 720 2260 {lab=VSS}
 N 720 1800 720 1850 {lab=VDDH}
@@ -193,7 +193,7 @@ C {iopin.sym} 0 0 0 1 {name=p11 lab=VDDH}
 C {iopin.sym} 0 3460 0 1 {name=p12 lab=VSS}
 C {lab_pin.sym} 180 460 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 640 80 0 0 {name=l2 lab=NGOFF}
-C {lab_pin.sym} 640 260 0 0 {name=l3 lab=NGOFF}
+C {lab_pin.sym} 640 380 0 0 {name=l3 lab=NGOFF}
 C {lab_wire.sym} 720 320 0 1 {name=l4 lab=PGM}
 C {lab_pin.sym} 180 600 0 0 {name=l5 lab=VDDH}
 C {lab_pin.sym} 180 1060 0 0 {name=l6 lab=VSS}
@@ -203,7 +203,7 @@ C {lab_wire.sym} 720 740 0 1 {name=l9 lab=NGM}
 C {lab_pin.sym} 180 1200 0 0 {name=l10 lab=VDDH}
 C {lab_pin.sym} 180 1660 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 640 1280 0 0 {name=l12 lab=NGOFF}
-C {lab_pin.sym} 640 1460 0 0 {name=l13 lab=NGOFF}
+C {lab_pin.sym} 640 1580 0 0 {name=l13 lab=NGOFF}
 C {lab_wire.sym} 720 1520 0 1 {name=l14 lab=PGMB}
 C {lab_pin.sym} 180 1800 0 0 {name=l15 lab=VDDH}
 C {lab_pin.sym} 180 2260 0 0 {name=l16 lab=VSS}
@@ -240,9 +240,9 @@ T {13u/0.4u ng=2, fast unconditional pg turn off} 400 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 80 0 0 {name=M2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2u/0.4u ng=1, completes the nand, off fast path} 800 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 260 0 0 {name=M3 l=0.45u w=17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {17u/0.45u ng=2, late input sits next to pg} 800 230 0 0 0.2 0.2 {}
+T {17u/0.45u ng=2, a third of the full stack for 90u} 800 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 380 0 0 {name=M4 l=0.45u w=17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {17u/0.45u ng=2, a third of the full stack for 90u} 800 350 0 0 0.2 0.2 {}
+T {17u/0.45u ng=2, late input at vss keeps its channel off ngoff} 800 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 680 0 0 {name=M5 l=0.4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {24u/0.4u ng=3, late input at the rail keeps its edge off ng} 800 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=M6 l=0.4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -256,9 +256,9 @@ T {27u/0.4u ng=3, fast unconditional pgb turn off} 400 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=M22 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2u/0.4u ng=1, completes the nand, off fast path} 800 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1460 0 0 {name=M23 l=0.45u w=33u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {33u/0.45u ng=4, late input sits next to pgb} 800 1430 0 0 0.2 0.2 {}
+T {33u/0.45u ng=4, two thirds of the stack for 210u} 800 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1580 0 0 {name=M24 l=0.45u w=33u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {33u/0.45u ng=4, two thirds of the stack for 210u} 800 1550 0 0 0.2 0.2 {}
+T {33u/0.45u ng=4, late input at vss keeps its channel off ngoff} 800 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1880 0 0 {name=M25 l=0.4u w=47u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {47u/0.4u ng=5, late input at the rail keeps its edge off ngb} 800 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 2000 0 0 {name=M26 l=0.4u w=47u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -390,7 +390,8 @@ Output pMOS: the NAND's late input moved to VSS
 
    PG's peak did not move (3.382 V at tt), because the output pMOS is limited by SG's undershoot
    and not by PG: its worst figure is VDDO over SG or PGB over SG, with SG at -0.176 V at tt. The
-   output nMOS lost 24 mV to 41 mV. The exchange was not kept and was not drawn.
+   output nMOS lost 24 mV to 41 mV. The exchange was not kept for the output pMOS. It was drawn
+   later for NGOFF's sake, as the entry 'NGOFF carried over VDDH by the NAND's channel' records.
 
 Output pMOS: NG turned off more slowly
    The output pMOS is limited by SG's undershoot at the start of its rising edge, which it takes
@@ -488,3 +489,57 @@ Output pMOS: NGOFF tripped earlier
    to 0.120 V, over 0.1 V at tt, ss_hot and ff_cold; the rising shoot-through at ff_cold grows to 1.0 %,
    and the macro's excess, set by NGOFF, does not move. A drawing of this combination was begun
    and lost, unextracted, when its machine was shut down, and it was not drawn again. Not kept.
+
+NGOFF carried over VDDH by the NAND's channel
+   With the NOR exchanged and every block drawn, the stress bench put the macro's worst device in
+   the core, on NGOFF: at tt it rose to 3.621 V on each falling edge of SG, 0.321 V over VDDH. In
+   both final NANDs the NGOFF device (M3, M23) stood next to PG or PGB and was on while PA fell.
+   As the pMOS pulled PG up, that device's channel and its source rose with PG, and the channel
+   carried NGOFF, the gate of M3 and M23 (50 um of nMOS), over VDDH while the two series pMOS
+   M9 and M29 still held it. The NGOFF device and the PA device of each NAND were exchanged in
+   the schematic and in the layout (M4 and M24 now take NGOFF at VSS, M3 and M23 take PA and PAB
+   next to PG and PGB), so that the NGOFF device's channel stays at VSS while PG rises. The two
+   planted faults that tie the interlock's inputs follow the new order. The figures come from
+   ``signoff sim signoff/astgate.toml BENCH --corner CORNER --samples 0`` on the extracted macro,
+   the first row at commit 616de1b and the second on the working tree that became the
+   exchange's commit; the output devices' figures are read from the bench's per-device rows,
+   picked by their nets.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist, extracted
+        - Macro excess, tt / ss_hot / ff_cold
+        - Output pMOS excess, tt
+        - Output nMOS excess, tt
+        - Delay at ss_hot, rising / falling
+        - Shoot-through at ff_cold, rising / falling
+        - Energy at tt
+      * - NOR exchanged
+        - 0.321 / 0.306 / 0.339 V
+        - 0.139 V
+        - 0.069 V
+        - 1.686 / 1.783 ns
+        - 0.0011 / 0.061 %
+        - 32.83 pJ
+      * - NOR and NAND exchanged
+        - 0.258 / 0.241 / 0.264 V
+        - 0.132 V
+        - 0.072 V
+        - 1.684 / 1.744 ns
+        - 0.0003 / 0.036 %
+        - 32.54 pJ
+
+   The change was kept: NGOFF no longer passes VDDH, the largest gate voltage at tt falls from
+   3.621 V to 3.529 V, and the delay, shoot-through and energy all improve a little. On the
+   schematic the same exchange read 0.472 V at tt against 0.451 V (the entry 'Output pMOS: the
+   NAND's late input moved to VSS'), because there the macro's worst lay elsewhere. It moves the
+   worst device to the NANDs' middle nodes PGM and PGMB: on SG's falling edge PA has already
+   turned its device off when NGOFF falls, so the node floats and the NGOFF device's channel
+   charge takes it to -0.26 V, 3.56 V from PGB across the PA device. The node stays there through
+   power-down, where both devices are off, so the bench's power-down drain figure rises from
+   3.300 V to 3.537 V at tt; it is an off device's drain, with no current, where before it was a
+   gate. How fast the node's junction and subthreshold leakage would bring it back has not been
+   measured. The next devices at tt are ARMED's clamp device (ARMED 0.229 V over VDDH), the
+   PGON NAND's middle node (0.175 V) and segment B's NOR middle node (0.170 V): the excess is now
+   spread over several floating stack nodes, none of which the exchanges reach.

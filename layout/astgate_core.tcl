@@ -217,12 +217,12 @@ set x_bottom [row n 0.45 bottom $x_nog {
     nog_n12  24  3 PGON   local PG     outer
     nog_n10  1.5 1 NGOFF  VSS   NG     inner
     nog_n30  1.5 1 NGOFF  VSS   NGB    inner
-    nog_n4   17  2 local  VSS   PA     inner
-    nog_n3   17  2 PG     local NGOFF  outer
+    nog_n4   17  2 local  VSS   NGOFF  inner
+    nog_n3   17  2 PG     local PA     outer
     nog_n7    5  1 NG     VSS   NB     inner
     nog_n8    2  1 NG     VSS   PGON   inner
-    nog_n24  33  4 local  VSS   PAB    inner
-    nog_n23  33  4 PGB    local NGOFF  outer
+    nog_n24  33  4 local  VSS   NGOFF  inner
+    nog_n23  33  4 PGB    local PAB    outer
     nog_n27  11  2 NGB    VSS   NBB    inner
     nog_n28   2  1 NGB    VSS   PGON   inner
     out_clamp 20 2 SG     VSS   CG     inner
