@@ -139,6 +139,41 @@ VDDH with 0.25 ns edges through 100 ohm rppd resistors, VPX through a 10 kohm rp
 switch above as the load. The five corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 100 C, passives
 wcs), ff_cold (3.6 V, 0 C, passives bcs), sf_cold (3.0 V, 0 C) and fs_hot (3.0 V, 100 C).
 
+Device ratings
+--------------
+
+"SG13G2 Process Specification" (Sections 2.4 and 2.5) gives the hv nMOS and pMOS a maximum VGS of
+3.3 V, stated for gate lengths of at least 0.6 um (nMOS) and 0.5 um (pMOS). The kit's layout rules
+allow 0.45 um and 0.40 um for 3.3 V devices (Gat.a3 and Gat.a4), and every device of the macro is
+drawn at those minima. The output stage and the interlock's sense gates were tried at the rated
+lengths on the schematic: every sizing tried predicts 1.87 ns to 1.96 ns of delay at ss_hot
+extracted, past the 1.85 ns that the slow mode leaves under the 2.0 ns limit, so today's lengths are
+kept (doc/rated_length_trial.rst). The operating range above takes VDDH and VDDO to 3.6 V, over the
+kit's 3.3 V at any length: at ff_cold (3.6 V) the worst device spends 99.98 % of the switching
+cycles over 3.31 V, the supply alone being over the rating, and at 3.3 V a device that is off rests
+at the rating.
+
+The stress bench drives the macro with every block extracted at 100 MHz into the switch, with SLOW
+raised and lowered, then holds it in power-down. For every device it takes the largest |VGS|,
+|VGD|, |VGB| and |VDS| (gate voltages measured from the source and drain as the diffusion nearer the
+body's rail), the share of the switching cycles that the device spends over 3.31 V, and, as a
+static state after 20 ns in power-down, the largest voltages over the last 10 ns. SG's highest and
+lowest voltage over the switching cycles is what the switch's own gate sees. Run Q: ``signoff sim
+signoff/astgate.toml stress --corner CORNER --samples 0`` at each corner on commit a00369c.
+
+.. include:: datasheet_ratings.rst
+
+The excess over VDDH, the largest device voltage less VDDH, is over the project's own 0.1 V bound at
+every corner and is listed as unmet (doc/failures.rst records the attempts). The output nMOS sees at
+most 0.060 V to 0.086 V over VDDH and the output pMOS 0.107 V to 0.149 V; the largest figures are
+on internal nodes of the core. The final NANDs' middle nodes are taken to -0.26 V when their lower
+device turns off after the upper one, and they float there through power-down, which is where the
+power-down drain figure over VDDH comes from: the drain of an off device, with no current. The
+predriver's SLOWD node reaches 0.24 V over VDDH at ss_hot and fs_hot, and the arming node ARMED
+0.23 V over VDDH at tt. Each block's worst device at tt: the core's PA-gated nMOS of segment B's
+final NAND (3.558 V drain to source), pdctl's nMOS of the inverter from ARM to CLAMP (3.447 V gate to source)
+and the Schmitt's S-gated pMOS (3.439 V drain to source).
+
 Electrical characteristics
 --------------------------
 
@@ -543,8 +578,10 @@ Not characterised
   them.
 - Mismatch of the delays other than the rise-to-fall difference, and mismatch of the model.
 - Measured jitter, supply noise and substrate coupling from the switch.
-- Electromigration and self-heating of the output rails beyond the current-density rule of
-  doc/layout.rst.
+- Electromigration and self-heating beyond the DC figures that doc/layout.rst holds the supply and
+  SG straps to; the Metal1 stripes over the output devices' drain fingers were not measured.
+- Device lifetime under the voltages of the device ratings above: the bench measures them and
+  does not judge their effect.
 - The level shifters between astgate_seq and the macro.
 - With SLOW high: power-down and wake, the short-pulse band, mismatch and the crossing corners.
   Every such bench ties SLOW low.

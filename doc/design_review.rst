@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by readers who had only the requirements and the
 plan, each working concrete failing cases through it. A second reading of the plan and the
 specification added case S1, the slow mode's first cut added S2, a reading before the core was drawn added R12 to R16, and a reading of
-the model, logic and datasheet added R17 to R22. The time of run G in CI added R27, numbered as in the review of the whole macro drawn. Each line
+the model, logic and datasheet added R17 to R22. The time of run G in CI added R27, numbered as in the review of the whole macro drawn,
+and a review of the device voltages against the kit's ratings added R28 to R33. Each line
 gives the failing case, its severity, the fix or the reason for none, the test or run that covers
 it, and its state. The runs named are these:
 
@@ -48,6 +49,26 @@ it, and its state. The runs named are these:
      - ``signoff sim signoff/astgate.toml model`` and ``slow_toggle`` at each of the five corners on
        commit 66fc0ba with the model bench's fix of commit 7dc8721
      - as run J
+   * - M
+     - ``make crossings``, and ``signoff sim signoff/astgate_core.toml core`` at tt, ss_hot and
+       ff_cold, on commit b9b1430
+     - every block drawn and extracted, as run J
+   * - N
+     - ``signoff sim signoff/astgate.toml BENCH --corner C --samples 0`` (switching at tt and ss_hot;
+       model, powerdown and wake at the five corners), then ``make law-check``, on the sources of
+       commit b9b1430
+     - as run M
+   * - P
+     - ``signoff sim signoff/astgate.toml stress --corner C --samples 0`` at the five corners on
+       commit 576a743
+     - every block drawn and extracted, before any attempt at the excess
+   * - Q
+     - as run P, on commit a00369c
+     - every block drawn and extracted, with the VPX decap, pdctl's exchanged gates and the final
+       NOR's and NAND's input orders
+   * - R
+     - ``bash .ci/run`` on a fresh clone of commit a00369c, with an empty HOME
+     - as run Q, the macro extracted from its top cell, all five planted faults
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +342,78 @@ it, and its state. The runs named are these:
        300 threshold simulations took 550 s on eight cores (13.1 s each, median). The faults group
        ends the run with about 370 s mostly on one core, because ``make law-check`` runs on a clean
        copy and then on the patched one, 185 s each.
+   * - R28
+     - Nothing measured the voltages across the devices against the kit's ratings. Every device is
+       at the layout rules' minimum length for 3.3 V devices (Gat.a3 and Gat.a4), while "SG13G2
+       Process Specification" (Sections 2.4 and 2.5) states the 3.3 V maximum VGS for 0.6 um nMOS
+       and 0.5 um pMOS, and the supply reaches 3.6 V. At tt the output pMOS saw 3.54 V from gate to
+       drain and the output nMOS 3.43 V on the switching bench.
+     - serious
+     - A stress bench (benches/stress.sp and benches/stress.py) on the macro with every block
+       extracted, at the five corners: switching at 100 MHz with SLOW raised and lowered, then
+       power-down as a static state. It prints each device's largest |VGS|, |VGD|, |VGB| and |VDS|
+       with the worst device of each block, and rows of the project's own: stress_gate_v and
+       stress_drain_v with no bound, stress_excess_v at most 0.1 V. The datasheet has a section on
+       the device ratings. Eight attempts at the excess are recorded in the design failures.
+     - The stress rows at every corner in ``signoff run signoff/astgate.toml``; tests/test_stress.py.
+       Runs P, Q and R.
+     - Open, pending with its figure. stress_excess_v fell from 0.594 V, 0.462 V and 0.717 V (tt,
+       ss_hot, ff_cold, run P) to 0.258 V, 0.241 V and 0.264 V (run Q); 0.263 V at sf_cold and
+       0.222 V at fs_hot. The largest gate voltage at tt is 3.529 V and the largest drain voltage
+       3.558 V (run Q).
+   * - R29
+     - The bound on the excess named half its causes: PG kicked over VDDH while SG is kicked below
+       VSS (the output pMOS), and NG kicked below VSS by the final NOR's late input while PG's rise
+       pushes SG over VDDH (the output nMOS).
+     - moderate
+     - Attempts aimed at each pair, each with its delay at ss_hot, shoot-through and energy beside
+       the excess: the NOR's inputs exchanged (kept), the NAND's inputs exchanged, NG turned off
+       more slowly and NGOFF tripped earlier (not kept for the output pMOS); the NAND's exchange was
+       later drawn and kept for NGOFF.
+     - The design failures; the stress rows. Run Q.
+     - Open within stress_excess_v. The output nMOS is at 0.060 V to 0.086 V over VDDH at every
+       corner, under the bound, and the output pMOS at 0.107 V to 0.149 V (run Q). The NOR's
+       exchange moved the delay at ss_hot from 1.723 ns and 1.768 ns to 1.686 ns and 1.783 ns, and
+       the NAND's to 1.684 ns and 1.744 ns. The macro's figure is now set by floating stack nodes
+       inside the core, which neither pair covers.
+   * - R30
+     - The largest rated stress was gate to source on the interlock's PG sense nMOS (3.47 V at tt),
+       which one figure over VGS, VGD and VGB would hide behind the output pMOS.
+     - moderate
+     - |VGS|, |VGD|, |VGB| and |VDS| are four figures, each with its worst device; the sense gates
+       joined the rated-length trial.
+     - The stress bench's figures and report; doc/rated_length_trial.rst.
+     - Fixed. At tt the PG sense nMOS sees 3.342 V and 3.354 V from gate to source (run Q); the
+       largest VGS, 3.529 V, is on the core's nMOS gated by ARMED.
+   * - R31
+     - Time over 3.3 V at tt measured solver residue, since an off device rests at 3.3 V, and a
+       power-down in the same run diluted the share and the rms currents.
+     - moderate
+     - The share counts time over 3.31 V over whole switching cycles only; power-down is its own
+       static figure, over the last 10 ns of a power-down held for at least 30 ns; the currents are
+       taken over whole cycles with SLOW low.
+     - tests/test_stress.py: known answers for a device whose gate passes its drain, swapped source
+       and drain, a kick shorter than a step, a missing node, time counted over whole cycles only,
+       currents without the slow cycles, and a power-down not held long enough.
+     - Fixed. The worst device's share at tt is 45.1 %, segment B's NOR pMOS beside NGB, and
+       99.98 % at ff_cold (3.6 V); at ss_hot, sf_cold and fs_hot (3.0 V) it is 0 (run Q).
+   * - R32
+     - The rated-length trial could not hold the energy row at widths sized for equal edges, would
+       spend the slow mode's delay margin, and the probe finder accepted only today's output
+       widths.
+     - moderate
+     - Three sizings at 0.6 um nMOS and 0.5 um pMOS (widths kept, gate area kept, sense W/L kept)
+       on the schematic, judged against 1.85 ns at ss_hot and 34 pJ at tt. The probe finder takes
+       the output widths from the core's schematic.
+     - doc/rated_length_trial.rst; tests/test_probes.py.
+     - Fixed; the lengths are kept. The sizings predict 1.87 ns to 1.96 ns at ss_hot extracted,
+       and 36.3 pJ, a 2.08 ns slow rise time and 35.8 pJ as their second misses.
+   * - R33
+     - Peak currents held against DC lifetime figures fail by construction.
+     - minor
+     - The mean VDDO and VSSO currents and SG's rms current at ff_cold are held against "SG13G2
+       Process Specification" (Section 2.15); peaks are printed with no bound.
+     - doc/layout.rst from the stress bench's currents. Run Q.
+     - Fixed. VDDO and VSSO 1.79 mA mean on 8 um (0.22 mA/um against 2 mA/um), SG 10.57 mA rms on
+       a 13.65 um strap (0.77 mA/um); peaks 56.5 mA, 62.3 mA and 56.0 mA (run Q). The Metal1
+       finger stripes were not measured.

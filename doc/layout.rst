@@ -69,8 +69,8 @@ is the HOLD track (56 um).
      - 4 um each
 
 The VDDH and VSS rails of the core are widened to 4 um of Metal2 and Metal3 out to the macro's
-edges. By the rms budget of 1 mA per um of width that the core uses, 8 um carries the 3 mA to
-4 mA rms that the predriver and final stages draw from VDDH at 100 MHz. Magic's ``lef write`` gives
+edges. 8 um of Metal2 and Metal3 allows 16 mA by the figures of the output straps' table below,
+against the 3 mA to 4 mA rms that the predriver and final stages draw from VDDH at 100 MHz. Magic's ``lef write`` gives
 the LEF (CLASS BLOCK, the size above, every port on its metal), which signoff's lef check reads in
 ``signoff run signoff/astgate_driver.toml``.
 
@@ -216,11 +216,50 @@ Ports and straps
 
 Every port is labelled on metal in the top cell, in the schematic's order (DRV, CLAMP, SLOW, SG,
 VDDH, VDDO, VSSO, VSS). PA, NB, PG, NG, CG, PGB and NGB are labelled at the left ends of their
-upper tracks, so that the benches can probe them as in the schematic. The supply and SG straps
-are sized by an rms budget of 1 mA per um of width, summed over the layers in parallel, because
-the kit's layout rules give no current density. An edge carries the 14.6 pC of the switch gate as
-a pulse of about 40 mA peak, so at 100 MHz VDDO and VSSO carry about 6 mA rms and SG about
-9 mA rms. Every strap stays under 0.8 mA/um rms and 5 mA/um at the peak.
+upper tracks, so that the benches can probe them as in the schematic.
+
+The supply and SG straps are held against the DC current densities of "SG13G2 Process
+Specification" (Section 2.15), figures for DC lifetime: 1 mA per um of width on Metal1 and 2 mA per
+um on Metal2 to Metal5, as the design's architecture quotes them (the PDF's text could not be
+extracted on this machine, so the figures were not read from it here). VDDO and VSSO carry current
+one way, so their mean is held against the figure; SG carries it both ways, so its rms is, for
+heating. The currents come from the stress bench at ff_cold, the corner that draws the most, over
+the longest run of whole switching cycles with SLOW low (run Q, commit a00369c). The layers in
+parallel add.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Width
+     - Allowed
+     - Measured at ff_cold
+     - Per um
+   * - VDDO, Metal2 and Metal3 rail
+     - 4 um each, 8 um
+     - 16 mA
+     - 1.79 mA mean
+     - 0.22 mA/um
+   * - VSSO, Metal2 and Metal3 rail
+     - 4 um each, 8 um
+     - 16 mA
+     - 1.79 mA mean
+     - 0.22 mA/um
+   * - SG strap, Metal3 to Metal5
+     - 4.55 um each, 13.65 um
+     - 27.3 mA
+     - 10.57 mA rms
+     - 0.77 mA/um
+   * - SG bar, Metal5
+     - 15.2 um
+     - 30.4 mA
+     - 10.57 mA rms
+     - 0.70 mA/um
+
+The peaks, printed with no bound because the figures are for DC: VDDO 56.5 mA, VSSO 62.3 mA and SG
+56.0 mA at ff_cold. At tt the means are 1.56 mA and 1.57 mA and SG's rms 8.8 mA. The Metal1 stripes
+over the output devices' drain fingers and the rails inside the core were not measured against the
+Metal1 figure; each finger carries its share of SG's current only as far as the vias to Metal2.
 
 The Metal1 strips along the rings are 0.3 um wide. A wider strip falls into the wide-metal class,
 whose 0.22 um space the gate bars inside the generator's rings do not keep.

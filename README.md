@@ -77,6 +77,9 @@ same blocks before the split.
 | L | `make model-sweep` | sources of commit dc605fb | the model bench at tt on the extracted blocks, and the model's PWM sweep in both modes |
 | M | `make crossings`, and `signoff sim signoff/astgate_core.toml core` at tt, ss_hot and ff_cold | commit b9b1430 | the crossing corners of doc/corners.rst, every block drawn and extracted |
 | N | `signoff sim signoff/astgate.toml BENCH --corner C --samples 0`: switching at tt and ss_hot, model, powerdown and wake at the five corners; then `make law-check` | sources of commit b9b1430 | every block drawn and extracted, as run J; the datasheet's plots, threshold law, power-down current and jitter estimate |
+| P | `signoff sim signoff/astgate.toml stress --corner C --samples 0` at the five corners | commit 576a743 | every block drawn and extracted, before any attempt at the device stress |
+| Q | as P | commit a00369c | every block drawn and extracted, with the Schmitt's VPX decap, pdctl's exchanged gates and the final NOR's and NAND's input orders; the datasheet's device ratings and doc/layout.rst's currents |
+| R | `bash .ci/run` on a fresh clone with an empty HOME | commit a00369c | as Q, the macro extracted from its top cell, every planted fault |
 
 | Figure | Limit | Segmented, every block extracted (run J) | Before the split (run G) |
 |---|---|---|---|
@@ -119,6 +122,23 @@ same blocks before the split.
 | sequencer's flow: setup slack (slow), hold slack (fast), 5 % derate | at least 0 | 0.274 ns and 0.124 ns | the same |
 | sequencer's flow: routing violations | none | 0 | 0 |
 | replay of the pdctl view against the transistor cell (own row, tt) | no mismatch | 0 | 0 |
+
+Device voltages against the kit's ratings (stress bench, run Q; the specification gives no limit,
+the rows are the project's own, design review R28 to R33):
+
+| Figure | Limit | Every block extracted (run Q) | Before the attempts (run P) |
+|---|---|---|---|
+| largest gate voltage, \|VGS\|, \|VGD\| or \|VGB\| (stress_gate_v) | reported | 3.529 V at tt, 3.813 V at ff_cold | 4.317 V at ff_cold |
+| largest drain-source voltage (stress_drain_v) | reported | 3.558 V at tt, 3.864 V at ff_cold | |
+| largest device voltage less VDDH (stress_excess_v) | at most 0.1 V | 0.264 V, ff_cold (0.222 V to 0.263 V elsewhere), missed | 0.717 V, ff_cold |
+| SG highest and lowest over switching | reported | 3.371 V and -0.131 V at tt | |
+| VDDO and VSSO mean, SG rms at ff_cold | reported, against the DC figures of doc/layout.rst | 1.79 mA, 1.79 mA and 10.57 mA | 1.79 mA, 1.79 mA and 10.57 mA |
+
+The excess over VDDH is open in signoff/pending. The output nMOS is under 0.1 V at every corner and
+the output pMOS at 0.107 V to 0.149 V; the rest comes from floating stack nodes inside the core
+(doc/failures.rst records eight attempts, doc/datasheet.rst the device ratings). Every device stays
+at the layout rules' minimum length: the rated lengths were tried and cost delay that the slow mode
+needs (doc/rated_length_trial.rst).
 
 The split costs the full mode 61 ps on the rising and 123 ps on the falling delay at ss_hot and
 2.8 pJ at tt, against run G. The delay margin left at ss_hot is 0.23 ns in the driver's run and
@@ -210,14 +230,14 @@ built yet stands in signoff/pending, which CI prints. Other targets:
 | cells/ | the five leaf cells as xschem schematics and symbols, drawn by hand |
 | netlist/ | astgate_core and astgate_driver, hand-written SPICE |
 | layout/ | draw.tcl (the drawing procedures that every script sources), astgate_schmitt.tcl, astgate_pdctl.tcl and astgate_core.tcl (the blocks), astgate_driver.tcl (the macro's top cell), and wide_metal_space.py (the wide-metal spacing check) |
-| benches/ | ngspice decks (switching, thresholds, powerdown, wake, slow, slow_toggle, pulses, core, macro, load_charge, the driver fixture and the model bench's block decks model_*.sp), crossings.toml, and the benches' Python: measure.py (figures from the saved waveforms), probes.py (output devices by their nets) and run_bench.py (writes and runs the switching, wake, slow and slow_toggle decks) |
+| benches/ | ngspice decks (switching, thresholds, powerdown, wake, slow, slow_toggle, pulses, core, macro, load_charge, stress, the driver fixture and the model bench's block decks model_*.sp), crossings.toml, and the benches' Python: measure.py (figures from the saved waveforms), probes.py (output devices by their nets), stress.py (every device's voltages and the straps' currents) and run_bench.py (writes and runs the switching, wake, slow, slow_toggle and stress decks) |
 | model/ | the behavioural model: astgate_model.py (its equations), edges.py (its measurement code), model_bench.py (the fit and the comparison with the transistors), sweep.py and law_check.py |
 | rtl/ | astgate_pdctl.sv (logic view of the power-down control) and astgate_seq.sv (phase-shed sequencer) |
 | tb/ | the logic bench, the reset test and the replay bench, with their runners |
 | flow/ | the sequencer's ORFS configuration, constraints, run script and report reader |
 | signoff/ | configurations of the driver, each drawn block and the macro, the locked limits, the pending list |
 | tests/ | pytest, cases/ (own inputs), faults/ (planted faults as patches) |
-| doc/ | datasheet, design review, failure notes, layout notes, corner crossings, and the plots with their scripts |
+| doc/ | datasheet (with datasheet_table.rst, datasheet_modes.rst and datasheet_ratings.rst, generated by datasheet_table.py and ratings_table.py), design review, failure notes, layout notes, corner crossings, the rated-length trial, the threshold-ramp trial, and the plots with their scripts |
 
 ## Measurement notes
 
