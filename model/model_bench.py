@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,10 @@ PARAMS = "model_params.json"
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 
 VPX_STEPS = range(0, 101, 10)
+# the threshold deck's VPX steps run as this many decks at once, one ngspice thread each; every
+# step is its own transient from its own operating point, so the split changes no threshold
+THRESHOLD_GROUPS = 4
+STEP_LOOP = re.compile(r"(?m)^foreach step( \d+)+$")
 INPUT_EDGE = 0.25e-9
 SOURCE_RESISTANCE = 100.0
 COPIES = 4
@@ -51,7 +56,42 @@ def run(name, folder, header, netlist, outputs=()):
     return log
 
 
-def printed(log, names):
+def run_steps(name, folder, header, netlist, groups=THRESHOLD_GROUPS):
+    """The deck's VPX loop split into groups of steps, run at once; their logs, a group each."""
+    text = write_plain_deck(name, folder, header, netlist).read_text()
+    loops = list(STEP_LOOP.finditer(text))
+    if len(loops) != 1:
+        raise BenchError(f"{name}.sp needs one line 'foreach step' with the VPX steps")
+    steps = [int(step) for step in loops[0][0].split()[2:]]
+    if steps != list(VPX_STEPS):
+        raise BenchError(f"{name}.sp steps VPX over {steps}, the fit expects {list(VPX_STEPS)}")
+    decks = []
+    for index in range(groups):
+        part = steps[index::groups]
+        if not part:
+            continue
+        deck = Path(folder) / f"{name}_{index}.sp"
+        deck.write_text(STEP_LOOP.sub("foreach step " + " ".join(map(str, part)), text))
+        decks.append(deck)
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        return list(pool.map(lambda deck: simulate(deck, folder), decks))
+
+
+def printed_in(logs, names):
+    """Each name printed in exactly one of the logs."""
+    found = {}
+    for log in logs:
+        for name, value in printed(log, names, partial=True).items():
+            if name in found:
+                raise BenchError(f"{log.name}: {name} is printed twice")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{', '.join(log.name for log in logs)}: no value for {', '.join(missing)}")
+    return found
+
+
+def printed(log, names, partial=False):
     found = {}
     for line in log.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
@@ -60,7 +100,8 @@ def printed(log, names):
                 found[match[1]] = float(match[2])
             except ValueError:
                 raise BenchError(f"{log.name}: {match[1]} is not a number: {match[2]}") from None
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    missing = [name for name in names if (name not in found and not partial)
+               or (name in found and not math.isfinite(found[name]))]
     if missing:
         raise BenchError(f"{log.name}: no value for {', '.join(missing)}")
     return found
@@ -285,9 +326,9 @@ def bench(law_only=False):
     pmos = table(folder / "model_pmos.dat", ["vgs", "id"])
     vtn, vtp = threshold_voltage(nmos["vgs"], nmos["id"]), threshold_voltage(pmos["vgs"], pmos["id"])
 
-    log = run("model_thresholds", folder, header, netlist)
+    logs = run_steps("model_thresholds", folder, header, netlist)
     names = [f"{kind}_vpx{step}" for step in VPX_STEPS for kind in ("vth", "vtl")]
-    found = printed(log, names)
+    found = printed_in(logs, names)
     vpx = np.array([step / 100 * vdd for step in VPX_STEPS])
     law = astgate_model.fit_law(vdd, vtn, vtp, vpx, [found[f"vth_vpx{step}"] for step in VPX_STEPS],
                                 [found[f"vtl_vpx{step}"] for step in VPX_STEPS])
@@ -304,19 +345,21 @@ def bench(law_only=False):
         print(f"law_residual_mv = {law['residual_mv']:.6g}")
         return
 
-    # stage delays, each block driven alone over a few edges and loaded by its next stage
+    # stage delays, each block driven alone over a few edges and loaded by its next stage; the
+    # pulse trains and the whole driver need no fit, so these five decks run at once
+    (folder / "model_pulse_sources.spice").write_text(pulse_sources(vdd))
+    decks = (("model_schmitt", ["model_schmitt.dat"]), ("model_pdctl", ["model_pdctl.dat"]),
+             ("model_core", ["model_core.dat", "model_core_slow.dat"]),
+             ("model_pulses", ["model_pulses.dat"]), ("model_driver", ["model_driver.dat"]))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        list(pool.map(lambda deck: run(deck[0], folder, header, netlist, deck[1]), decks))
     thresholds = {"rise": astgate_model.vth(0.0, law),
                   "fall": astgate_model.vtl(vdd, vtn, vtp, law["beta_ratio"])}
-    run("model_schmitt", folder, header, netlist, ["model_schmitt.dat"])
     stages = {"schmitt": fit_stages(stage_figures(folder / "model_schmitt.dat", vdd, thresholds))}
     capacitance = input_capacitance(folder / "model_schmitt.dat", vdd)
-    run("model_pdctl", folder, header, netlist, ["model_pdctl.dat"])
     stages["pdctl"] = fit_stages(stage_figures(folder / "model_pdctl.dat", vdd))
-    run("model_core", folder, header, netlist, ["model_core.dat", "model_core_slow.dat"])
     for name in astgate_model.MODES.values():
         stages[name] = fit_stages(stage_figures(folder / f"model_{name}.dat", vdd))
-    (folder / "model_pulse_sources.spice").write_text(pulse_sources(vdd))
-    run("model_pulses", folder, header, netlist, ["model_pulses.dat"])
     for name, limits in pulse_limits(folder / "model_pulses.dat", vdd).items():
         stages[name]["pulse"] = limits
 
@@ -337,7 +380,6 @@ def bench(law_only=False):
     models = {mode: astgate_model.Model(params, mode) for mode in astgate_model.MODES}
 
     # the whole driver in both modes, which no fit above has seen
-    run("model_driver", folder, header, netlist, ["model_driver.dat"])
     measured = {"full": driver_delays(folder / "model_driver.dat", vdd),
                 "slow": driver_delays(folder / "model_driver.dat", vdd, "in_slow", "sg_slow")}
 

@@ -165,6 +165,49 @@ def test_printed_figures(tmp_path):
         model_bench.printed(log, ["trip_rise", "trip_fall"])
 
 
+def test_printed_across_the_threshold_groups(tmp_path):
+    first, second = tmp_path / "model_thresholds_0.log", tmp_path / "model_thresholds_1.log"
+    first.write_text("vth_vpx0 = 2.17\nvtl_vpx0 = 1.18\n")
+    second.write_text("vth_vpx10 = 2.12\nvtl_vpx10 = nan\n")
+    names = ["vth_vpx0", "vtl_vpx0", "vth_vpx10"]
+    assert model_bench.printed_in([first, second], names) == {"vth_vpx0": 2.17, "vtl_vpx0": 1.18, "vth_vpx10": 2.12}
+    with pytest.raises(BenchError, match="vtl_vpx10"):
+        model_bench.printed_in([first, second], names + ["vtl_vpx10"])
+    with pytest.raises(BenchError, match="no value for vth_vpx20"):
+        model_bench.printed_in([first, second], names + ["vth_vpx20"])
+    second.write_text("vth_vpx0 = 2.17\n")
+    with pytest.raises(BenchError, match="printed twice"):
+        model_bench.printed_in([first, second], ["vth_vpx0"])
+
+
+def test_threshold_deck_without_its_step_loop_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "model_thresholds.sp"
+    def plain(name, folder, header, netlist):
+        deck.write_text(text)
+        return deck
+    monkeypatch.setattr(model_bench, "write_plain_deck", plain)
+    text = "title\n.control\nforeach step 0 50 100\n.endc\n"
+    with pytest.raises(BenchError, match="the fit expects"):
+        model_bench.run_steps("model_thresholds", tmp_path, "h", "n")
+    text = "title\n.control\n.endc\n"
+    with pytest.raises(BenchError, match="one line 'foreach step'"):
+        model_bench.run_steps("model_thresholds", tmp_path, "h", "n")
+
+
+def test_threshold_groups_cover_each_step_once(tmp_path, monkeypatch):
+    deck = tmp_path / "model_thresholds.sp"
+    steps = " ".join(str(step) for step in model_bench.VPX_STEPS)
+    def plain(name, folder, header, netlist):
+        deck.write_text(f"title\nforeach step {steps}\n")
+        return deck
+    monkeypatch.setattr(model_bench, "write_plain_deck", plain)
+    monkeypatch.setattr(model_bench, "simulate", lambda path, folder: path)
+    written = model_bench.run_steps("model_thresholds", tmp_path, "h", "n")
+    loops = [path.read_text().splitlines()[1].split()[2:] for path in written]
+    assert sorted(int(step) for loop in loops for step in loop) == list(model_bench.VPX_STEPS)
+    assert len(written) == model_bench.THRESHOLD_GROUPS
+
+
 def test_threshold_voltage_of_a_square_law():
     vgs = np.linspace(0, 3.3, 661)
     current = 1e-4 * np.maximum(vgs - 0.7, 0) ** 2
