@@ -9,7 +9,7 @@ Switching Power MOSFET Transistors" (Section 4, Figure 3). A power-down pin gate
 clamps the switch gate low. Every device is sg13_hv MOS on one 3.3 V supply. The whole macro is
 drawn, with its LEF. A SLOW pin drives a third of the output stage alone, for gentler edges at
 light load. The table of electrical characteristics simulates its blocks as drawn and extracted
-(run J), and every other figure names the run that made it.
+(run R), and every other figure names the run that made it.
 
 Pins
 ----
@@ -179,18 +179,20 @@ Electrical characteristics
 
 Minimum and maximum are taken over the five corners and, where the conditions say so, over the
 fixed-seed mismatch samples at each corner, with the corner of each named. Typical is the tt value
-(for rows judged only with mismatch, the median of the tt samples). Every value comes from run J,
-``bash .ci/run`` on a fresh clone of commit ea548df, whose ``make check`` runs ``signoff run`` on each
-configuration (30.3 minutes in all on 8 cores), except the model's delay, which comes from run K
-(``signoff sim signoff/astgate.toml model`` at each corner on commit 7dc8721, after a fix of the
-model bench that had stopped it in run J). SLOW is low in every row of the table. Rows marked
+(for rows judged only with mismatch, the median of the tt samples). Every value comes from run R,
+``bash .ci/run`` on a fresh clone of commit a00369c, whose ``make check`` runs ``signoff run`` on each
+configuration. SLOW is low in every row of the table. Rows marked
 extracted blocks simulate the Schmitt trigger, the power-down control and the core each as
 extracted from its own layout, with its wiring capacitance; the straps between the blocks are in
-the macro's own run only (macro delay 1.790 ns at ss_hot against 1.770 ns here). The core edge
+the macro's own run only (macro delay 1.764 ns at ss_hot against 1.744 ns here). The core edge
 time simulates the core alone. The plots, the threshold law, the power-down current and the
-jitter estimate below come from run N, on the same extracted blocks as run J: ``signoff sim
+jitter estimate below come from run N: ``signoff sim
 signoff/astgate.toml BENCH --corner C --samples 0`` on the sources of commit b9b1430, for the
-benches switching (tt and ss_hot), wake, powerdown and model (each at the five corners).
+benches switching (tt and ss_hot), wake, powerdown and model (each at the five corners), every
+block drawn and extracted. Run N came before the Schmitt's VPX decap, pdctl's exchanged gates and
+the final NOR's and NAND's input orders, which moved the delays at ss_hot by 41 ps or less
+(1.725 ns and 1.770 ns in run J, 1.684 ns and 1.744 ns in run R); the plots were not drawn
+again. The model table below comes from run K, on commit 7dc8721.
 
 .. include:: datasheet_table.rst
 
@@ -430,10 +432,10 @@ Slow-edge mode
 
 With SLOW high only segment A switches, about a third of each output device, so the edges at SG
 are slower and the peak currents in VDDO, VSSO and the switch node are less than half of the full
-mode's. The driver energy falls by about 13 pJ a cycle, because segment B's gates no longer switch.
-The table compares both modes from one run of the bench slow at each corner (run J): five cycles
+mode's. The driver energy falls by about 12 pJ a cycle, because segment B's gates no longer switch.
+The table compares both modes from one run of the bench slow at each corner (run R): five cycles
 with SLOW low, then five with SLOW high, the first two of each left to settle. The peak VDDO current
-with SLOW high is 0.386 (ss_hot) to 0.462 (ff_cold) of the full mode's at the same corner, against
+with SLOW high is 0.387 (ss_hot) to 0.462 (ff_cold) of the full mode's at the same corner, against
 a bound of 0.5. Energy is stated at tt.
 
 .. include:: datasheet_modes.rst
@@ -448,8 +450,8 @@ never makes a runt or a crowbar path, because segment B joins or leaves through 
 stages under the interlock. In the bench slow_toggle SLOW changes 20 times at each corner, rising
 and falling at ten phases of the 100 MHz cycle (1.1 ns to 2.1 ns and 6.1 ns to 7.1 ns after the
 PWM edge, 0.25 ns apart), six to nine of them inside an SG edge. No runt was found at any corner,
-and the worst shoot-through of any edge from the cycle of a change to the next is 0.084 % at
-ff_cold (run K).
+and the worst shoot-through of any edge from the cycle of a change to the next is 0.036 % at
+ff_cold (run R; 0.084 % in run K, before the final stages' input orders).
 
 Power-down and wake
 -------------------
@@ -492,7 +494,7 @@ Layout
    astgate_driver as built by ``make layout``, drawn by doc/plot_layout.py. doc/layout.rst
    describes it.
 
-The macro measures 220.7 um by 65.5 um, 14458 um2 (run J), with the Schmitt trigger (524 um2 with its VPX decap) and
+The macro measures 220.7 um by 65.5 um, 14458 um2 (run R), with the Schmitt trigger (524 um2 with its VPX decap) and
 the power-down control (421 um2) in a column at its left and the core (12132 um2) beside them. IN,
 VPX, PD and SLOW are Metal3 pins on the left edge, SG a 15.2 um Metal5 pin on the right edge, VDDH and
 VDDO Metal2 and Metal3 rails along the top edge, and VSS and VSSO along the bottom edge, each 4 um

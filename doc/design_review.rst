@@ -67,8 +67,10 @@ it, and its state. The runs named are these:
      - every block drawn and extracted, with the VPX decap, pdctl's exchanged gates and the final
        NOR's and NAND's input orders
    * - R
-     - ``bash .ci/run`` on a fresh clone of commit a00369c, with an empty HOME
-     - as run Q, the macro extracted from its top cell, all five planted faults
+     - ``bash .ci/run`` on a fresh clone of commit a00369c, with an empty HOME (29 min 53 s on 8
+       cores, two of them busy with another signoff run throughout)
+     - as run Q, the macro extracted from its top cell, all five planted faults (the VPX-branch
+       patch did not apply)
 
 .. list-table::
    :header-rows: 1
@@ -342,6 +344,17 @@ it, and its state. The runs named are these:
        300 threshold simulations took 550 s on eight cores (13.1 s each, median). The faults group
        ends the run with about 370 s mostly on one core, because ``make law-check`` runs on a clean
        copy and then on the patched one, 185 s each.
+
+       With the stress bench added, run R took 29 min 53 s, with two cores busy with another
+       signoff run and the faults group cut short by a stale patch; its spec group took 1620 s,
+       whose last 550 s were held by the model bench, 447 s to 514 s a corner, its block and
+       driver decks one after another. The model bench now runs its five independent decks at
+       once and the threshold deck's eleven VPX steps as four decks: at tt it takes 160 s, with
+       every model parameter equal to the sequential bench's, and ``make law-check`` 11 s to 18 s.
+       A threshold triangle ramped slowly only in windows around VTH and VTL moved no threshold by
+       more than 0.01 mV and saved no time, because the ramp is a small share of the work
+       (doc/threshold_ramp.rst); it was not adopted. The CI time of the committed sources is
+       given in the closing note of the issue that added the stress bench.
    * - R28
      - Nothing measured the voltages across the devices against the kit's ratings. Every device is
        at the layout rules' minimum length for 3.3 V devices (Gat.a3 and Gat.a4), while "SG13G2

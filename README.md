@@ -59,9 +59,12 @@ interlock senses both segments' gates, so SLOW may change at any time.
 
 Figures at the five corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 100 C, ff_cold
 3.6 V 0 C, sf_cold 3.0 V 0 C, fs_hot 3.0 V 100 C), worst corner first. Rows with mismatch hold in
-every sample. The column of run J has every block drawn and extracted with the output stage in two
-segments under SLOW (SLOW low in every row of the specification), and the column of run G the
-same blocks before the split.
+every sample. The column of run R has every block drawn and extracted as committed: the output
+stage in two segments under SLOW (SLOW low in every row of the specification), the Schmitt's VPX
+decap, pdctl's exchanged gates and the final NOR's and NAND's input orders. The column of run J has
+the same blocks before those four changes. Run R's faults group stopped on the VPX-branch patch,
+which no longer applied to the Schmitt's schematic; it was brought up to date in the next commit,
+and `make law-check` rejects the patched copy (VTH at VPX = 0 1.786 V against 2.19 V).
 
 | Run | Command | Sources | Netlist |
 |---|---|---|---|
@@ -79,47 +82,47 @@ same blocks before the split.
 | N | `signoff sim signoff/astgate.toml BENCH --corner C --samples 0`: switching at tt and ss_hot, model, powerdown and wake at the five corners; then `make law-check` | sources of commit b9b1430 | every block drawn and extracted, as run J; the datasheet's plots, threshold law, power-down current and jitter estimate |
 | P | `signoff sim signoff/astgate.toml stress --corner C --samples 0` at the five corners | commit 576a743 | every block drawn and extracted, before any attempt at the device stress |
 | Q | as P | commit a00369c | every block drawn and extracted, with the Schmitt's VPX decap, pdctl's exchanged gates and the final NOR's and NAND's input orders; the datasheet's device ratings and doc/layout.rst's currents |
-| R | `bash .ci/run` on a fresh clone with an empty HOME | commit a00369c | as Q, the macro extracted from its top cell, every planted fault |
+| R | `bash .ci/run` on a fresh clone with an empty HOME, 29 min 53 s on 8 cores with two cores busy with another signoff run throughout | commit a00369c | as Q, the macro extracted from its top cell, every planted fault; SIGNOFF PASS for the core, Schmitt, pdctl and macro; the driver's spec group OPEN on gate_charge and stress_excess_v alone, and its run SIGNOFF FAIL because the VPX-branch patch no longer applied (fixed in c0c30bf) |
 
-| Figure | Limit | Segmented, every block extracted (run J) | Before the split (run G) |
+| Figure | Limit | Every block extracted (run R) | Segmented, before the device-stress work (run J) |
 |---|---|---|---|
 | PWM cycles reproduced rail to rail, of 8 | at least 8 | 8, every corner | 8, every corner |
-| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.491 ns, ss_hot | 0.480 ns, ss_hot |
-| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.365 ns, ss_hot | 0.353 ns, ss_hot |
-| propagation delay, rising | at most 2.0 ns | 1.725 ns, ss_hot | 1.664 ns, ss_hot |
-| propagation delay, falling | at most 2.0 ns | 1.770 ns, ss_hot | 1.647 ns, ss_hot |
-| rise-to-fall delay difference | at most 0.5 ns | 0.057 ns, ff_cold | 0.085 ns, sf_cold |
-| the same, 20 mismatch samples at each corner | at most 0.5 ns | 0.062 ns, ff_cold sample 12 | 0.090 ns, sf_cold sample 1 |
-| shoot-through, rising edge | at most 5 % | 0.0027 %, ff_cold | 0.0006 %, ff_cold |
-| shoot-through, falling edge | at most 5 % | 0.084 %, ff_cold | 0.134 %, ff_cold |
-| driver energy per cycle | at most 36 pJ at tt | 33.0 pJ, tt | 30.2 pJ, tt |
-| VTH range, VPX 0 to VDDH, 30 samples | at least 0.4 V | 0.779 V, fs_hot sample 21 | 0.779 V, fs_hot sample 21 |
-| VDDH less the highest VTH at 3.0 V, 30 samples | at least 0.5 V | 0.833 V, sf_cold sample 9 | 0.834 V, sf_cold sample 9 |
-| VTL spread over VPX, 30 samples | at most 0.1 V | 7.1 mV, ff_cold sample 19 | 7.2 mV, ff_cold sample 19 |
-| SG through power-down and wake, PWM low | at most 0.5 V | 1.9 mV, ff_cold | 1.5 mV, ff_cold |
-| wake edge delay, 5 ns after release | at most 2.0 ns | 1.724 ns, ss_hot | 1.663 ns, ss_hot |
-| power-down supply current at 100 C | at most 1 uA (stretch) | 0.127 uA, ff_cold | 0.127 uA, ff_cold |
+| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.492 ns, ss_hot | 0.491 ns, ss_hot |
+| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.366 ns, ss_hot | 0.365 ns, ss_hot |
+| propagation delay, rising | at most 2.0 ns | 1.684 ns, ss_hot | 1.725 ns, ss_hot |
+| propagation delay, falling | at most 2.0 ns | 1.744 ns, ss_hot | 1.770 ns, ss_hot |
+| rise-to-fall delay difference | at most 0.5 ns | 0.060 ns, ss_hot | 0.057 ns, ff_cold |
+| the same, 20 mismatch samples at each corner | at most 0.5 ns | 0.068 ns, ss_hot sample 14 | 0.062 ns, ff_cold sample 12 |
+| shoot-through, rising edge | at most 5 % | 0.0003 %, ff_cold | 0.0027 %, ff_cold |
+| shoot-through, falling edge | at most 5 % | 0.036 %, ff_cold | 0.084 %, ff_cold |
+| driver energy per cycle | at most 36 pJ at tt | 32.5 pJ, tt | 33.0 pJ, tt |
+| VTH range, VPX 0 to VDDH, 30 samples | at least 0.4 V | 0.786 V, fs_hot sample 13 | 0.779 V, fs_hot sample 21 |
+| VDDH less the highest VTH at 3.0 V, 30 samples | at least 0.5 V | 0.826 V, sf_cold sample 4 | 0.833 V, sf_cold sample 9 |
+| VTL spread over VPX, 30 samples | at most 0.1 V | 7.2 mV, ff_cold sample 19 | 7.1 mV, ff_cold sample 19 |
+| SG through power-down and wake, PWM low | at most 0.5 V | 1.9 mV, ff_cold | 1.9 mV, ff_cold |
+| wake edge delay, 5 ns after release | at most 2.0 ns | 1.684 ns, ss_hot | 1.724 ns, ss_hot |
+| power-down supply current at 100 C | at most 1 uA (stretch) | 0.119 uA, ff_cold | 0.127 uA, ff_cold |
 | runt pulses at SG on wake and power-down entry (own row) | none | 0, every corner | 0, every corner |
 | switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed | 14.65 pC, missed |
-| band of high input pulses reaching SG part way (own row) | reported | 0.25 ns (tt, ff_cold) to 0.35 ns (ss_hot, fs_hot) | 0.20 ns to 0.35 ns |
-| band of low input pulses reaching SG part way (own row) | reported | 0.15 ns (ff_cold, sf_cold) to 0.25 ns (ss_hot) | 0.10 ns to 0.15 ns |
-| SLOW high: SG rise time (own row) | at most 2.0 ns | 1.385 ns, ss_hot | |
-| SLOW high: SG fall time (own row) | at most 2.0 ns | 0.849 ns, ss_hot | |
-| SLOW high: delay, rising (own row) | at most 3.0 ns | 2.291 ns, ss_hot | |
-| SLOW high: delay, falling (own row) | at most 3.0 ns | 2.076 ns, ss_hot | |
-| SLOW high: shoot-through, rising and falling edge (own rows) | at most 5 % | 0.0083 % and 0.067 %, ff_cold | |
-| SLOW high: peak VDDO current over the full mode's (own row) | at most 0.5 | 0.462, ff_cold (26.2 mA against 56.7 mA) | |
-| SLOW high: driver energy per cycle (own row, tt) | at most 24 pJ | 20.1 pJ | |
-| SLOW toggled at ten phases, rising and falling: runts (own row) | none | 0, every corner (run K) | |
-| the same: worst shoot-through around a change (own row) | at most 5 % | 0.084 %, ff_cold (run K) | |
-| core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.491 ns, ss_hot | 0.480 ns, ss_hot |
+| band of high input pulses reaching SG part way (own row) | reported | 0.25 ns (ff_cold, sf_cold) to 0.35 ns (ss_hot, fs_hot) | 0.25 ns (tt, ff_cold) to 0.35 ns (ss_hot, fs_hot) |
+| band of low input pulses reaching SG part way (own row) | reported | 0.15 ns (tt, ff_cold, sf_cold) to 0.20 ns (ss_hot, fs_hot) | 0.15 ns (ff_cold, sf_cold) to 0.25 ns (ss_hot) |
+| SLOW high: SG rise time (own row) | at most 2.0 ns | 1.389 ns, ss_hot | 1.385 ns, ss_hot |
+| SLOW high: SG fall time (own row) | at most 2.0 ns | 0.849 ns, ss_hot | 0.849 ns, ss_hot |
+| SLOW high: delay, rising (own row) | at most 3.0 ns | 2.283 ns, ss_hot | 2.291 ns, ss_hot |
+| SLOW high: delay, falling (own row) | at most 3.0 ns | 2.066 ns, ss_hot | 2.076 ns, ss_hot |
+| SLOW high: shoot-through, rising and falling edge (own rows) | at most 5 % | 0.0007 % and 0.022 %, ff_cold | 0.0083 % and 0.067 %, ff_cold |
+| SLOW high: peak VDDO current over the full mode's (own row) | at most 0.5 | 0.462, ff_cold (26.1 mA against 56.5 mA) | 0.462, ff_cold (26.2 mA against 56.7 mA) |
+| SLOW high: driver energy per cycle (own row, tt) | at most 24 pJ | 20.7 pJ | 20.1 pJ |
+| SLOW toggled at ten phases, rising and falling: runts (own row) | none | 0, every corner | 0, every corner (run K) |
+| the same: worst shoot-through around a change (own row) | at most 5 % | 0.036 %, ff_cold | 0.084 %, ff_cold (run K) |
+| core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.492 ns, ss_hot | 0.491 ns, ss_hot |
 | Schmitt alone, VTH range (schmitt_vth_range) | at least 0.4 V | 0.818 V, ss_hot | 0.818 V, ss_hot |
-| pdctl alone: S to DRV delay, function errors (own rows) | at most 0.15 ns, none | 0.143 ns, 0 | 0.143 ns, 0 |
-| macro extracted from its top cell, worse delay (macro_delay) | at most 2.0 ns | 1.790 ns, ss_hot (falling; rising 1.748 ns) | 1.681 ns, ss_hot |
-| area: Schmitt, pdctl, core, macro | reported | 332, 421, 12132 and 14458 um2 | 332, 421, 6534 and 8515 um2 |
-| model's delay against the transistors, worse edge of both modes | at most 15 % | 0.46 %, fs_hot (run K) | 0.59 %, fs_hot |
+| pdctl alone: S to DRV delay, function errors (own rows) | at most 0.15 ns, none | 0.145 ns, 0 | 0.143 ns, 0 |
+| macro extracted from its top cell, worse delay (macro_delay) | at most 2.0 ns | 1.764 ns, ss_hot (falling; rising 1.708 ns) | 1.790 ns, ss_hot (falling; rising 1.748 ns) |
+| area: Schmitt, pdctl, core, macro | reported | 524, 421, 12132 and 14458 um2 | 332, 421, 12132 and 14458 um2 |
+| model's delay against the transistors, worse edge of both modes | at most 15 % | 0.49 %, fs_hot | 0.46 %, fs_hot (run K) |
 | logic bench and reset test: failures, unknown outputs | none | 0 and 0 | 0 and 0 |
-| sequencer's flow: setup slack (slow), hold slack (fast), 5 % derate | at least 0 | 0.274 ns and 0.124 ns | the same |
+| sequencer's flow: setup slack (slow), hold slack (fast), 5 % derate | at least 0 | 0.274 ns and 0.124 ns | 0.274 ns and 0.124 ns |
 | sequencer's flow: routing violations | none | 0 | 0 |
 | replay of the pdctl view against the transistor cell (own row, tt) | no mismatch | 0 | 0 |
 
@@ -140,19 +143,20 @@ the output pMOS at 0.107 V to 0.149 V; the rest comes from floating stack nodes 
 at the layout rules' minimum length: the rated lengths were tried and cost delay that the slow mode
 needs (doc/rated_length_trial.rst).
 
-The split costs the full mode 61 ps on the rising and 123 ps on the falling delay at ss_hot and
-2.8 pJ at tt, against run G. The delay margin left at ss_hot is 0.23 ns in the driver's run and
-0.21 ns in the macro's own (1.790 ns). SLOW enters the predriver's second stage for segment B,
+The split cost the full mode 61 ps on the rising and 123 ps on the falling delay at ss_hot and
+2.8 pJ at tt (run J against run G). The delay margin left at ss_hot is 0.26 ns in the driver's run
+and 0.24 ns in the macro's own (1.764 ns, run R). SLOW enters the predriver's second stage for segment B,
 not B's final stages, which kept that cost down (doc/failures.rst, doc/design_review.rst S2). The
 core has grown from 6534 um2 to 12132 um2 with the second segment's gates and their tracks, drawn
 in the same one-row style; the macro's longest strap between blocks is now the HOLD track, 56 um.
 
-The planted faults are caught in run J: the interlock fault, the NG sense of both PG stages tied
-high in the layout and the schematic alike, reads shoot_rise 26.3 % to 34.6 %; segment B's NOR
-ignoring the sensed PG (SLOW low) reads shoot_fall 12.1 % to 16.5 %; the VPX branch halved in the
-Schmitt's schematic and layout together is rejected by `make law-check`; the arming latch set
-while S is high reads 1887 failures in the logic bench; and in the core's own run, both output
-nMOS drawn without their substrate ties fail drc on LU.b.
+The planted faults are caught in run R: the interlock fault, the NG sense of both PG stages tied
+high in the layout and the schematic alike, reads shoot_rise 20.4 % to 28.0 %; segment B's NOR
+ignoring the sensed PG (SLOW low) reads shoot_fall 9.3 % to 13.9 %; the arming latch set while S
+is high reads 1887 failures in the logic bench; and in the core's own run, both output nMOS drawn
+without their substrate ties fail drc on LU.b. The VPX branch halved in the Schmitt's schematic
+and layout together is rejected by `make law-check`, run on a copy of the sources of commit
+c0c30bf with the patch applied (in run J by the faults group).
 
 The crossing corners (slow and cold, fast and hot at low supply, passives against transistors, and
 the switch drain at 3.6 V) are recorded in doc/corners.rst, every row met with every block drawn
