@@ -81,6 +81,8 @@ check: netlist layout build/layout/astgate_driver.lef pytest rules flow
 	done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; \
 	status=0; \
+	echo "stress rows at each corner (row, corner, value, unit):"; \
+	grep -E '^stress_(gate|drain|excess)_v,' build/signoff/astgate/spec/values.csv || { echo "no stress rows in build/signoff/astgate/spec/values.csv"; status=1; }; \
 	for config in $(PASSING); do \
 	  verdict=$$(tail -n 1 build/signoff_$$config.log); echo "verdict of $$config: $$verdict"; \
 	  echo "$$verdict" | grep -Eq '^SIGNOFF PASS( |$$)' || status=1; \

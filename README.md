@@ -207,7 +207,7 @@ rows missed (it fails only when the run fails or a figure is missing):
     make tt
 
 The tests (netlists, layout, pytest, the wide-metal check, the sequencer's flow, a `signoff run` of
-each of the five configurations and the pending list):
+each of the five configurations, the pending list and the stress rows at each corner):
 
     make check
 
