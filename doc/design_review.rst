@@ -71,6 +71,10 @@ it, and its state. The runs named are these:
        cores, two of them busy with another signoff run throughout)
      - as run Q, the macro extracted from its top cell, all five planted faults (the VPX-branch
        patch did not apply)
+   * - S
+     - ``bash .ci/run`` on a fresh clone of commit 56e0565, with an empty HOME (24 min 26 s on 8
+       cores, nothing else running)
+     - as run R, with the model bench's parallel decks and the VPX-branch patch brought up to date
 
 .. list-table::
    :header-rows: 1
@@ -353,8 +357,10 @@ it, and its state. The runs named are these:
        every model parameter equal to the sequential bench's, and ``make law-check`` 11 s to 18 s.
        A threshold triangle ramped slowly only in windows around VTH and VTL moved no threshold by
        more than 0.01 mV and saved no time, because the ramp is a small share of the work
-       (doc/threshold_ramp.rst); it was not adopted. The CI time of the committed sources is
-       given in the closing note of the issue that added the stress bench.
+       (doc/threshold_ramp.rst); it was not adopted. Run S, with both changes, took 24 min 26 s on
+       8 cores with nothing else running: SIGNOFF PASS for the core, Schmitt, pdctl and macro,
+       SIGNOFF OPEN for the driver on gate_charge and stress_excess_v alone, and the faults group
+       4 of 4 in 89 s; the driver's spec group took 1278 s.
    * - R28
      - Nothing measured the voltages across the devices against the kit's ratings. Every device is
        at the layout rules' minimum length for 3.3 V devices (Gat.a3 and Gat.a4), while "SG13G2

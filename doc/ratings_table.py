@@ -5,10 +5,11 @@ the stress bench's runs, one run folder of signoff sim a corner."""
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot")
-SUPPLY = {"tt": 3.3, "ss_hot": 3.0, "ff_cold": 3.6, "sf_cold": 3.0, "fs_hot": 3.0}
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "astgate.limits.toml"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 # column heading, figure, format
@@ -34,6 +35,12 @@ CURRENTS = [
 
 class TableError(Exception):
     pass
+
+
+def supplies():
+    """VDDH of each corner of the specification, in its order."""
+    with open(LIMITS, "rb") as stream:
+        return {corner["name"]: corner["vdd"] for corner in tomllib.load(stream)["corner"]}
 
 
 def read_figures(folder, corner):
@@ -73,11 +80,12 @@ def main():
         folders = dict(pair.split("=", 1) for pair in args.folders)
     except ValueError:
         parser.error("each folder is given as CORNER=FOLDER")
-    unknown = sorted(set(folders) - set(CORNERS))
+    supply = supplies()
+    unknown = sorted(set(folders) - set(supply))
     if unknown:
         parser.error(f"unknown corner {', '.join(unknown)}")
     try:
-        figures = {corner: read_figures(folders[corner], corner) for corner in CORNERS if corner in folders}
+        figures = {corner: read_figures(folders[corner], corner) for corner in supply if corner in folders}
     except TableError as error:
         print(f"ratings_table: {error}", file=sys.stderr)
         return 2
@@ -86,7 +94,7 @@ def main():
     for corner, found in figures.items():
         row = [corner]
         for _, figure, form in STRESS:
-            row.append(form.format(SUPPLY[corner] if figure is None else found[figure]))
+            row.append(form.format(supply[corner] if figure is None else found[figure]))
         stress.append(row)
     currents = [[corner, *(f"{found[figure]:.2f}" for _, figure in CURRENTS)] for corner, found in figures.items()]
 

@@ -63,8 +63,8 @@ every sample. The column of run R has every block drawn and extracted as committ
 stage in two segments under SLOW (SLOW low in every row of the specification), the Schmitt's VPX
 decap, pdctl's exchanged gates and the final NOR's and NAND's input orders. The column of run J has
 the same blocks before those four changes. Run R's faults group stopped on the VPX-branch patch,
-which no longer applied to the Schmitt's schematic; it was brought up to date in the next commit,
-and `make law-check` rejects the patched copy (VTH at VPX = 0 1.786 V against 2.19 V).
+which no longer applied to the Schmitt's schematic; it was brought up to date in commit c0c30bf,
+and run S, on the same design, caught every planted fault.
 
 | Run | Command | Sources | Netlist |
 |---|---|---|---|
@@ -83,6 +83,7 @@ and `make law-check` rejects the patched copy (VTH at VPX = 0 1.786 V against 2.
 | P | `signoff sim signoff/astgate.toml stress --corner C --samples 0` at the five corners | commit 576a743 | every block drawn and extracted, before any attempt at the device stress |
 | Q | as P | commit a00369c | every block drawn and extracted, with the Schmitt's VPX decap, pdctl's exchanged gates and the final NOR's and NAND's input orders; the datasheet's device ratings and doc/layout.rst's currents |
 | R | `bash .ci/run` on a fresh clone with an empty HOME, 29 min 53 s on 8 cores with two cores busy with another signoff run throughout | commit a00369c | as Q, the macro extracted from its top cell, every planted fault; SIGNOFF PASS for the core, Schmitt, pdctl and macro; the driver's spec group OPEN on gate_charge and stress_excess_v alone, and its run SIGNOFF FAIL because the VPX-branch patch no longer applied (fixed in c0c30bf) |
+| S | `bash .ci/run` on a fresh clone with an empty HOME, 24 min 26 s on 8 cores with nothing else running | commit 56e0565 | as R, with the model bench's parallel decks; SIGNOFF PASS for the core, Schmitt, pdctl and macro, SIGNOFF OPEN for the driver on gate_charge and stress_excess_v alone, every planted fault caught |
 
 | Figure | Limit | Every block extracted (run R) | Segmented, before the device-stress work (run J) |
 |---|---|---|---|
@@ -155,8 +156,8 @@ high in the layout and the schematic alike, reads shoot_rise 20.4 % to 28.0 %; s
 ignoring the sensed PG (SLOW low) reads shoot_fall 9.3 % to 13.9 %; the arming latch set while S
 is high reads 1887 failures in the logic bench; and in the core's own run, both output nMOS drawn
 without their substrate ties fail drc on LU.b. The VPX branch halved in the Schmitt's schematic
-and layout together is rejected by `make law-check`, run on a copy of the sources of commit
-c0c30bf with the patch applied (in run J by the faults group).
+and layout together is rejected by `make law-check` in the faults group of run S (VTH at VPX = 0
+1.786 V against 2.19 V).
 
 The crossing corners (slow and cold, fast and hot at low supply, passives against transistors, and
 the switch drain at 3.6 V) are recorded in doc/corners.rst, every row met with every block drawn
