@@ -360,13 +360,14 @@ def schematic_widths(schematic=None):
     return widths
 
 
-def find(text, source="netlist", schematic=None):
-    """The output-stage devices by role, after checking that every role is there at the schematic's width."""
+def find(text, source="netlist", schematic=None, top=TOP):
+    """The output-stage devices by role under the top subcircuit (the core, or the macro that holds
+    it), after checking that every role is there at the core schematic's width."""
     expected = schematic_widths(schematic)
-    found = output_devices(text, source)
+    found = output_devices(text, source, top)
     for role, devices in found.items():
         if not devices:
-            raise ProbeError(f"{source}: no device of {label(role)} in {TOP}")
+            raise ProbeError(f"{source}: no device of {label(role)} in {top}")
         total = sum(device.width for device in devices)
         if abs(total - expected[role]) > WIDTH_TOLERANCE * expected[role]:
             raise ProbeError(f"{source}: {label(role)} is {total * 1e6:.6g} um wide in {len(devices)} devices, "
