@@ -235,8 +235,8 @@ C {lab_pin.sym} 2240 3260 0 0 {name=l41 lab=PG}
 C {lab_pin.sym} 2240 3380 0 0 {name=l42 lab=PGB}
 C {lab_wire.sym} 2320 3320 0 1 {name=l43 lab=PGHM}
 C {lab_pin.sym} 2440 3180 0 1 {name=l44 lab=PGHIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 80 0 0 {name=M1 l=0.4u w=13u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {13u/0.4u ng=2, fast unconditional pg turn off} 400 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 80 0 0 {name=M1 l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20u/0.4u ng=2, fast unconditional pg turn off, lets ng rise early in a short low pulse} 400 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 80 0 0 {name=M2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2u/0.4u ng=1, completes the nand, off fast path} 800 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 260 0 0 {name=M3 l=0.45u w=17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -247,12 +247,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 700 680 0 0 {name=M5 l=0.4u w=24u ng=3 m=1 model=
 T {24u/0.4u ng=3, late input at the rail keeps its edge off ng} 800 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=M6 l=0.4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {24u/0.4u ng=3, a third of the full stack for 50u} 800 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 980 0 0 {name=M7 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {5u/0.45u ng=1, fast unconditional ng turn off} 400 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 980 0 0 {name=M7 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {6u/0.45u ng=1, fast unconditional ng turn off, lets pg fall early in a short high pulse} 400 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 980 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {2u/0.45u ng=1, completes the nor, off fast path} 800 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1280 0 0 {name=M21 l=0.4u w=27u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {27u/0.4u ng=3, fast unconditional pgb turn off} 400 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1280 0 0 {name=M21 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {40u/0.4u ng=4, fast unconditional pgb turn off, as m1} 400 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=M22 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2u/0.4u ng=1, completes the nand, off fast path} 800 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1460 0 0 {name=M23 l=0.45u w=33u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -263,8 +263,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 700 1880 0 0 {name=M25 l=0.4u w=47u ng=5 m=1 mode
 T {47u/0.4u ng=5, late input at the rail keeps its edge off ngb} 800 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 2000 0 0 {name=M26 l=0.4u w=47u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {47u/0.4u ng=5, two thirds of the stack for 100u} 800 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 2180 0 0 {name=M27 l=0.45u w=11u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {11u/0.45u ng=2, fast unconditional ngb turn off} 400 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2180 0 0 {name=M27 l=0.45u w=13u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {13u/0.45u ng=2, fast unconditional ngb turn off, as m7} 400 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 2180 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {2u/0.45u ng=1, completes the nor, off fast path} 800 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 2480 0 0 {name=M13 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -283,14 +283,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 3080 0 0 {name=M9 l=0.4u w=30u ng=3 m=1 model
 T {30u/0.4u ng=3, high trip, series pair for two ng} 400 3050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 3200 0 0 {name=M29 l=0.4u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {30u/0.4u ng=3, high trip, series pair for two ng} 400 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 3380 0 0 {name=M10 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1.5u/0.45u ng=1, weak pull down raises trip point} 400 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 3380 0 0 {name=M30 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {1.5u/0.45u ng=1, weak pull down raises trip point} 800 3420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3080 0 0 {name=M11 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1.5u/0.4u ng=1, weak pull up lowers trip point} 1150 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3080 0 0 {name=M31 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1.5u/0.4u ng=1, weak pull up lowers trip point} 1550 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3380 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4u/0.45u ng=1, weak pull down raises trip point, yet reports ng on within a 1 ns pulse} 400 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 3380 0 0 {name=M30 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4u/0.45u ng=1, as m10, for ngb} 800 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3080 0 0 {name=M11 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4u/0.4u ng=1, weak pull up lowers trip point, yet reports pg on within a 1 ns pulse} 1150 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3080 0 0 {name=M31 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4u/0.4u ng=1, as m11, for pgb} 1550 3020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3260 0 0 {name=M12 l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {24u/0.45u ng=3, low trip, series pair for two pg} 1560 3220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3380 0 0 {name=M32 l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -194,18 +194,18 @@ set x_top [row p 0.4 top $x_nog {
     nog_p15   6  1 local  VDDH  ARMED  inner
     nog_p19   6  1 PGHIN  VDDH  PG     inner
     nog_p33   6  1 PGHIN  VDDH  PGB    inner
-    nog_p11  1.5 1 PGON   VDDH  PG     inner
-    nog_p31  1.5 1 PGON   VDDH  PGB    inner
+    nog_p11   4  1 PGON   VDDH  PG     inner
+    nog_p31   4  1 PGON   VDDH  PGB    inner
     nog_p9   30  3 local  VDDH  NG     inner
     nog_p29  30  3 NGOFF  local NGB    outer
     nog_p5   24  3 local  VDDH  PGON   inner
     nog_p6   24  3 NG     local NB     outer
     nog_p2    2  1 PG     VDDH  NGOFF  inner
-    nog_p1   13  2 PG     VDDH  PA     inner
+    nog_p1   20  2 PG     VDDH  PA     inner
     nog_p25  47  5 local  VDDH  PGON   inner
     nog_p26  47  5 NGB    local NBB    outer
     nog_p22   2  1 PGB    VDDH  NGOFF  inner
-    nog_p21  27  3 PGB    VDDH  PAB    inner
+    nog_p21  40  4 PGB    VDDH  PAB    inner
 }]
 set x_bottom [row n 0.45 bottom $x_nog {
     nog_n14   1  1 ARMED  VSS   CLAMP  inner
@@ -215,15 +215,15 @@ set x_bottom [row n 0.45 bottom $x_nog {
     nog_n34   2  1 local  VSS   PGB    inner
     nog_n32  24  3 local  VSS   PGB    inner
     nog_n12  24  3 PGON   local PG     outer
-    nog_n10  1.5 1 NGOFF  VSS   NG     inner
-    nog_n30  1.5 1 NGOFF  VSS   NGB    inner
+    nog_n10   4  1 NGOFF  VSS   NG     inner
+    nog_n30   4  1 NGOFF  VSS   NGB    inner
     nog_n4   17  2 local  VSS   NGOFF  inner
     nog_n3   17  2 PG     local PA     outer
-    nog_n7    5  1 NG     VSS   NB     inner
+    nog_n7    6  1 NG     VSS   NB     inner
     nog_n8    2  1 NG     VSS   PGON   inner
     nog_n24  33  4 local  VSS   NGOFF  inner
     nog_n23  33  4 PGB    local PAB    outer
-    nog_n27  11  2 NGB    VSS   NBB    inner
+    nog_n27  13  2 NGB    VSS   NBB    inner
     nog_n28   2  1 NGB    VSS   PGON   inner
     out_clamp 20 2 SG     VSS   CG     inner
 }]

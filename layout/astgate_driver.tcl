@@ -66,10 +66,10 @@ place astgate_pdctl xpdctl $margin [expr {$height - ([lindex $bounds(astgate_pdc
 place astgate_core xcore $x_core 0
 set x_column_end [expr {$margin + $column}]
 
-# the core's drawn rails and SG bar, in its own um: the VDDH and VSS rails end at these x, 11.2 um
+# the core's drawn rails and SG bar, in its own um: the VDDH and VSS rails end at these x, 10.4 um
 # and 21.6 um short of VDDO and VSSO, the VDDO and VSSO rails span these x, and the bar covers the
 # drain stripes of the output nMOS pair
-set core(vddh_end) 143.18
+set core(vddh_end) 143.96
 set core(vss_end) 145.08
 set core(bar) {167.29 10.47 182.53 55.55}
 set core(vddo) {154.33 185.37}
