@@ -80,17 +80,18 @@ Runs
    * - Run
      - Command and sources
      - Netlist
-   * - M
-     - ``make crossings`` on commit b9b1430, which runs ``signoff sim benches/crossings.toml BENCH
-       --corner NAME --samples 0`` for every bench and crossing corner (2 min 30 s), and
-       ``signoff sim signoff/astgate_core.toml core --corner tt,ss_hot,ff_cold --samples 0`` for the
-       core at the locked corners
-     - every block drawn and extracted, the output stage in two segments with SLOW tied low
+   * - M2
+     - ``make crossings`` on the sources of commit d548402, which runs ``signoff sim
+       benches/crossings.toml BENCH --corner NAME --samples 0`` for every bench and crossing
+       corner, and ``signoff sim signoff/astgate_core.toml core --corner tt,ss_hot,ff_cold
+       --samples 0`` for the core at the locked corners
+     - every block drawn and extracted, the output stage in two segments with SLOW tied low and
+       the sense gates sized for 1 ns pulses
 
 Figures
 -------
 
-The figures are those of run M. The headroom row is judged at VDDH = 3.0 V at every corner, and the
+The figures are those of run M2. The headroom row is judged at VDDH = 3.0 V at every corner, and the
 other threshold rows at the corner's own supply.
 
 .. list-table::
@@ -111,7 +112,7 @@ other threshold rows at the corner's own supply.
      - 0.808 V
      - 0.930 V
      - 0.818 V
-     - 1.196 V
+     - 1.195 V
      - 0.818 V
    * - vth_headroom
      - thresholds.vth_headroom_v
@@ -124,10 +125,10 @@ other threshold rows at the corner's own supply.
    * - vtl_span
      - thresholds.vtl_span_v
      - at most 0.1 V
-     - 2.1 mV
+     - 2.2 mV
      - 5.6 mV
-     - 3.0 mV
-     - 7.2 mV
+     - 3.1 mV
+     - 7.3 mV
      - 3.1 mV
    * - pd_gate_low
      - powerdown.sg_max_v
@@ -140,27 +141,27 @@ other threshold rows at the corner's own supply.
    * - wake_delay
      - powerdown.tpd_wake_ns
      - at most 2.0 ns
-     - 1.437 ns
-     - 1.380 ns
-     - 1.724 ns
-     - 0.995 ns
-     - 1.724 ns
+     - 1.393 ns
+     - 1.338 ns
+     - 1.673 ns
+     - 0.961 ns
+     - 1.674 ns
    * - core_edge_time
      - core.t_edge_ns
      - at most 1.0 ns
-     - 0.415 ns
-     - 0.375 ns
-     - 0.490 ns
-     - 0.260 ns
+     - 0.416 ns
+     - 0.378 ns
      - 0.494 ns
+     - 0.261 ns
+     - 0.497 ns
 
 Every row is met at every crossing corner. The rise time sets the core's edge time at each of them
-(fall times 0.282 ns, 0.314 ns, 0.366 ns, 0.202 ns and 0.365 ns in the order of the table). The
-core alone gives 0.343 ns at tt, 0.491 ns at ss_hot and 0.260 ns at ff_cold in run M, so
+(fall times 0.285 ns, 0.318 ns, 0.370 ns, 0.205 ns and 0.369 ns in the order of the table). The
+core alone gives 0.345 ns at tt, 0.494 ns at ss_hot and 0.261 ns at ff_cold in run M2, so
 ss_hot_vsw goes past ss_hot by 3 ps, ss_hot_bcs equals it within 0.1 ps, and ff_cold_wcs equals
-ff_cold. The wake delay at ss_hot_bcs and ss_hot_vsw is 1.724 ns, that of ss_hot in run N of the
-datasheet. ss_hot stays the corner that sets the edge and delay rows, and the crossings show no case
-that the five locked corners miss.
+ff_cold within 0.1 ps. The wake delay at ss_hot_bcs and ss_hot_vsw is 1.673 ns and 1.674 ns,
+that of ss_hot in run W (README). ss_hot stays the corner that sets the edge and delay rows, and
+the crossings show no case that the five locked corners miss.
 
 The crossings were first run with the core extracted and the Schmitt trigger and power-down control
 schematic, on commit 670b288. Against that run, the drawn blocks and the segmented core add 51 ps to

@@ -9,7 +9,7 @@ Switching Power MOSFET Transistors" (Section 4, Figure 3). A power-down pin gate
 clamps the switch gate low. Every device is sg13_hv MOS on one 3.3 V supply. The whole macro is
 drawn, with its LEF. A SLOW pin drives a third of the output stage alone, for gentler edges at
 light load. The table of electrical characteristics simulates its blocks as drawn and extracted
-(run R), and every other figure names the run that made it.
+(run W), and every other figure names the run that made it.
 
 Pins
 ----
@@ -81,8 +81,9 @@ device is gated by VPX and its lower device by the trigger's output, so the pair
 rising input only and raises VTH as VPX falls. VTL is the plain stage threshold. The arming latch in
 pdctl is reset by PD and set only by a low of S, so a release during a PWM high withholds that pulse.
 Both predriver chains run in parallel from DRV, and the final NAND (PG) and NOR (NG) each wait for the
-opposite output gate to be sensed off before turning their device on. The clamp's gate is CLAMP and
-PG sensed high, so the clamp never fights the output pMOS.
+opposite output gate to be sensed off before turning their device on. Each sense gate reports its
+output gate on within a 1 ns input pulse, so the order holds at both ends of the duty range. The
+clamp's gate is CLAMP and PG sensed high, so the clamp never fights the output pMOS.
 
 The output stage is two segments on one SG strap: segment A (90 um pMOS, 50 um nMOS) and segment B
 (210 um and 100 um), each with its own final NAND and NOR. SLOW low drives both. SLOW high holds
@@ -179,28 +180,29 @@ Electrical characteristics
 
 Minimum and maximum are taken over the five corners and, where the conditions say so, over the
 fixed-seed mismatch samples at each corner, with the corner of each named. Typical is the tt value
-(for rows judged only with mismatch, the median of the tt samples). Every value comes from run R,
-``bash .ci/run`` on a fresh clone of commit a00369c, whose ``make check`` runs ``signoff run`` on each
-configuration. SLOW is low in every row of the table. Rows marked
-extracted blocks simulate the Schmitt trigger, the power-down control and the core each as
-extracted from its own layout, with its wiring capacitance; the straps between the blocks are in
-the macro's own run only (macro delay 1.764 ns at ss_hot against 1.744 ns here). The core edge
-time simulates the core alone. The plots, the threshold law, the power-down current and the
-jitter estimate below come from run N: ``signoff sim
-signoff/astgate.toml BENCH --corner C --samples 0`` on the sources of commit b9b1430, for the
-benches switching (tt and ss_hot), wake, powerdown and model (each at the five corners), every
-block drawn and extracted. Run N came before the Schmitt's VPX decap, pdctl's exchanged gates and
-the final NOR's and NAND's input orders, which moved the delays at ss_hot by 41 ps or less
-(1.725 ns and 1.770 ns in run J, 1.684 ns and 1.744 ns in run R); the plots were not drawn
-again. The model table below comes from run K, on commit 7dc8721.
+(for rows judged only with mismatch, the median of the tt samples). Every value comes from run W,
+``make check`` on commit d548402, which runs ``signoff run`` on each configuration. SLOW is low in
+every row of the table. Rows marked extracted blocks simulate the Schmitt trigger, the power-down
+control and the core each as extracted from its own layout, with its wiring capacitance; the
+straps between the blocks are in the macro's own run only (macro delay 1.713 ns at ss_hot against
+1.692 ns here). Rows marked extracted macro simulate the macro as extracted from its top cell. The
+core edge time simulates the core alone. The switching and slow-mode plots are drawn from run W.
+The threshold and wake plots, the threshold law, the power-down current and the jitter estimate
+below come from run N: ``signoff sim signoff/astgate.toml BENCH --corner C --samples 0`` on the
+sources of commit b9b1430, for the benches switching (tt and ss_hot), wake, powerdown and model
+(each at the five corners), every block drawn and extracted. Run N came before the Schmitt's VPX
+decap, pdctl's exchanged gates, the final NOR's and NAND's input orders and the sense gates sized
+for 1 ns pulses, with delays at ss_hot of 1.725 ns and 1.770 ns against 1.673 ns and 1.692 ns in
+run W; those figures were not taken again. The model table below comes from run K, on commit
+7dc8721.
 
 .. include:: datasheet_table.rst
 
 The switch-gate charge is a figure of the load, not of the driver. It misses the 15 pC lower bound
 of the project's own row, which came from a hand estimate, because the kit's model of the specified
 switch takes 14.66 pC even from an ideal ramp (doc/gate_charge/ holds the three records). Other
-figures of run N: dead times between segment A's output gates of 218 ps on the rising edge and
-197 ps on the falling edge at tt (312 ps and 295 ps at ss_hot), and a clamp crowbar charge in the
+figures of run W: dead times between segment A's output gates of 229 ps on the rising edge and
+213 ps on the falling edge at tt (326 ps and 308 ps at ss_hot), and a clamp crowbar charge in the
 wake bench under 1e-4 pC at every corner.
 
 Input thresholds
@@ -281,7 +283,7 @@ Switching
 
    One PWM cycle at tt with every block extracted: IN, segment A's output gates PG and NG and the
    switch gate SG above, the channel currents of the output pMOS and nMOS and the current into
-   the switch gate below. Run N, bench switching; drawn by doc/plot_switching.py.
+   the switch gate below. Run W, bench switching; drawn by doc/plot_switching.py.
 
 Delay and duty-cycle distortion
 -------------------------------
@@ -360,23 +362,23 @@ Distortion is the fall delay less the rise delay, by which a high pulse widens a
 pulse is the shortest input pulse (at the pin's 50 % points) that still takes SG from below 10 % to
 above 90 % and back, from a pulse-width sweep of each block. At 90 % duty and 100 MHz the input's low
 pulse lasts 1 ns. The model puts the shortest low pulse at ss_hot at 0.97 ns with SLOW low, just
-under that, and the pulses bench of run J finds 0.95 ns on the transistors. The model is
+under that, and the pulses bench of run W finds 0.95 ns on the transistors with VPX at 0. The model is
 conservative, because it asks every stage to pass the pulse whole. With SLOW high the model's
-shortest whole high pulse is 1.95 ns at ss_hot (1.44 ns at tt), so a controller that runs the slow
+shortest whole high pulse is 1.95 ns at ss_hot (1.45 ns at tt in run L2), so a controller that runs the slow
 mode at 100 MHz should keep its duty between about 20 % and 86 % at ss_hot; the transistors' band
 with SLOW high has not been swept.
 
 The model's PWM sweep runs 17 duties from 10 % to 90 % at 100 MHz, 1000 cycles each, with the edge
-jitter estimate below drawn on every edge from fixed seeds, in each mode. At tt (run L) the output
-duty is the input duty less 0.104 points with SLOW low and less 1.54 points with SLOW high, at
+jitter estimate below drawn on every edge from fixed seeds, in each mode. At tt (run L2) the output
+duty is the input duty less 0.160 points with SLOW low and less 1.66 points with SLOW high, at
 every duty, with a spread under 2 ppm. No pulse is lost. With SLOW high the 10 % duty's 1 ns high
-pulses are all cut, being shorter than the slow mode's shortest whole pulse of 1.44 ns at tt.
+pulses are all cut, being shorter than the slow mode's shortest whole pulse of 1.45 ns at tt.
 
 .. figure:: model_sweep.png
 
-   Duty at SG and distortion against duty at IN, model at tt in both modes. Run L: ``make
-   model-sweep`` on the sources of commit dc605fb (the work tree differed from it only in the
-   datasheet, hence "dirty" in the title); drawn by model/sweep.py.
+   Duty at SG and distortion against duty at IN, model at tt in both modes. Run L2: ``make
+   model-sweep`` on the sources of commit d548402 (the work tree differed from it only in the
+   documents, hence "dirty" in the title); drawn by model/sweep.py.
 
 Short pulses
 ------------
@@ -385,11 +387,11 @@ An input pulse shorter than the shortest pulse that the driver passes whole, and
 longest that it swallows, reaches the switch gate part way. The switch then conducts in
 saturation with the full drain voltage across it, which heats it and draws a current spike from
 the regulator's input. The table gives both edges of that band from single input pulses swept
-from 0.1 ns to 1.5 ns in 50 ps steps (widths at the pin's 50 % points, 0.25 ns edges), with every
-block extracted (run J, bench pulses, SLOW low). A pulse is swallowed when SG stays within 0.5 V of its rail,
-and whole when SG passes from 10 % to 90 % of VDDH and back.
+from 0.1 ns to 1.5 ns in 50 ps steps (widths at the pin's 50 % points, 0.25 ns edges), with VPX at
+0 and every block extracted (run W, bench pulses, SLOW low). A pulse is swallowed when SG stays
+within 0.5 V of its rail, and whole when SG passes from 10 % to 90 % of VDDH and back.
 
-.. list-table::
+.. list-table:: Single pulses with VPX at 0 (run W)
    :header-rows: 1
 
    * - Corner
@@ -400,20 +402,20 @@ and whole when SG passes from 10 % to 90 % of VDDH and back.
    * - tt
      - 0.45
      - 0.70
-     - 0.45
+     - 0.50
      - 0.65
    * - ss_hot
-     - 0.60
+     - 0.65
      - 0.95
-     - 0.70
+     - 0.75
      - 0.95
    * - ff_cold
      - 0.35
      - 0.60
-     - 0.30
+     - 0.35
      - 0.45
    * - sf_cold
-     - 0.45
+     - 0.50
      - 0.75
      - 0.45
      - 0.60
@@ -423,9 +425,19 @@ and whole when SG passes from 10 % to 90 % of VDDH and back.
      - 0.65
      - 0.85
 
-The modulator should therefore give no high pulse shorter than 0.95 ns and no low pulse shorter
-than 0.95 ns, or skip such a pulse whole. At 100 MHz that allows duties from 9.5 % to 90.5 %. With
-SLOW high the edges are slower and the band has not been swept (see Not characterised).
+With VPX at 0 the modulator should therefore give no high pulse shorter than 0.95 ns and no low
+pulse shorter than 0.95 ns, or skip such a pulse whole. VPX above 0 lowers the threshold that a
+rising input crosses, so high pulses reach SG longer and low pulses shorter than with VPX at 0.
+
+The ends of the duty range are held at both ends of VPX by the bench duty_ends, on the macro
+extracted from its top cell: 1 ns high pulses at 10 % duty and 1 ns low pulses at 90 % duty, at
+100 MHz with 0.25 ns edges (run W). Every pulse passes whole at every corner, with VPX at 0 and at
+VDDH. The closest cases are at ss_hot, where SG peaks at 93.0 % of VDDH in a high pulse with VPX at
+0 and falls to 6.4 % in a low pulse with VPX at VDDH. The output stage's overlap stays under
+0.01 % of each edge's SG charge. The operating conditions' duty range, 10 % to 90 % at 100 MHz,
+therefore holds at both ends of VPX; values of VPX between them were not simulated at the duty
+ends. The table of electrical characteristics gives each duty-end row. With SLOW high the edges are slower and the band has not been swept (see
+Not characterised).
 
 Slow-edge mode
 --------------
@@ -433,7 +445,7 @@ Slow-edge mode
 With SLOW high only segment A switches, about a third of each output device, so the edges at SG
 are slower and the peak currents in VDDO, VSSO and the switch node are less than half of the full
 mode's. The driver energy falls by about 12 pJ a cycle, because segment B's gates no longer switch.
-The table compares both modes from one run of the bench slow at each corner (run R): five cycles
+The table compares both modes from one run of the bench slow at each corner (run W): five cycles
 with SLOW low, then five with SLOW high, the first two of each left to settle. The peak VDDO current
 with SLOW high is 0.387 (ss_hot) to 0.462 (ff_cold) of the full mode's at the same corner, against
 a bound of 0.5. Energy is stated at tt.
@@ -442,7 +454,7 @@ a bound of 0.5. Energy is stated at tt.
 
 .. figure:: slow_modes_tt.png
 
-   SG and the VDDO pin current over one PWM cycle in each mode at tt, every block extracted. Run J,
+   SG and the VDDO pin current over one PWM cycle in each mode at tt, every block extracted. Run W,
    bench slow; drawn by doc/plot_slow.py.
 
 SLOW may change at any time. A change during an SG edge makes that edge part fast and part slow, and
@@ -450,8 +462,8 @@ never makes a runt or a crowbar path, because segment B joins or leaves through 
 stages under the interlock. In the bench slow_toggle SLOW changes 20 times at each corner, rising
 and falling at ten phases of the 100 MHz cycle (1.1 ns to 2.1 ns and 6.1 ns to 7.1 ns after the
 PWM edge, 0.25 ns apart), six to nine of them inside an SG edge. No runt was found at any corner,
-and the worst shoot-through of any edge from the cycle of a change to the next is 0.036 % at
-ff_cold (run R; 0.084 % in run K, before the final stages' input orders).
+and the worst shoot-through of any edge from the cycle of a change to the next is 0.0055 % at
+ff_cold (run W).
 
 Power-down and wake
 -------------------
@@ -491,10 +503,10 @@ Layout
 
 .. figure:: astgate_driver_layout.png
 
-   astgate_driver as built by ``make layout`` at commit cb0a2cd, drawn by doc/plot_layout.py. doc/layout.rst
+   astgate_driver as built by ``make layout`` at commit d548402, drawn by doc/plot_layout.py. doc/layout.rst
    describes it.
 
-The macro measures 220.7 um by 65.5 um, 14458 um2 (run R), with the Schmitt trigger (524 um2 with its VPX decap) and
+The macro measures 220.7 um by 65.5 um, 14458 um2 (run W), with the Schmitt trigger (524 um2 with its VPX decap) and
 the power-down control (421 um2) in a column at its left and the core (12132 um2) beside them. IN,
 VPX, PD and SLOW are Metal3 pins on the left edge, SG a 15.2 um Metal5 pin on the right edge, VDDH and
 VDDO Metal5 pins along the top edge, and VSS and VSSO along the bottom edge, each 4 um wide over
@@ -524,7 +536,7 @@ Liberty therefore reads it longer by that difference, and the switching figures 
 itself.
 
 The Liberty holds VPX at 0 V, the widest hysteresis and the highest VTH. A higher VPX lowers VTH and
-shortens the rising delay, by 57 ps with a 0.1 ns input edge and by 0.41 ns with a 1 ns edge from
+shortens the rising delay, by 56 ps with a 0.1 ns input edge and by 0.41 ns with a 1 ns edge from
 VPX = 0 to VPX = VDDH, as the second table shows. The falling delay moves by 2 ps at most, since VTL
 does not depend on VPX.
 

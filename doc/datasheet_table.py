@@ -32,6 +32,18 @@ ROWS = [
     ("wake_runts", "runt pulses on wake and power-down entry", "PWM toggling", "extracted blocks"),
     ("pulse_band_high", "band of high pulses reaching SG part way", "0.1 ns to 1.5 ns, 50 ps steps", "extracted blocks"),
     ("pulse_band_low", "band of low pulses reaching SG part way", "0.1 ns to 1.5 ns, 50 ps steps", "extracted blocks"),
+    ("duty10_shoot_rise_vpx0", "overlap, rising edge of a 1 ns high pulse", "10 % duty, VPX 0", "extracted macro"),
+    ("duty10_shoot_fall_vpx0", "overlap, falling edge after a 1 ns high pulse", "10 % duty, VPX 0", "extracted macro"),
+    ("duty10_peak_vpx0", "SG's peak in a 1 ns high pulse, of VDDH", "10 % duty, VPX 0", "extracted macro"),
+    ("duty10_shoot_rise_vpxh", "overlap, rising edge of a 1 ns high pulse", "10 % duty, VPX VDDH", "extracted macro"),
+    ("duty10_shoot_fall_vpxh", "overlap, falling edge after a 1 ns high pulse", "10 % duty, VPX VDDH", "extracted macro"),
+    ("duty10_peak_vpxh", "SG's peak in a 1 ns high pulse, of VDDH", "10 % duty, VPX VDDH", "extracted macro"),
+    ("duty90_shoot_fall_vpx0", "overlap, falling edge of a 1 ns low pulse", "90 % duty, VPX 0", "extracted macro"),
+    ("duty90_shoot_rise_vpx0", "overlap, rising edge after a 1 ns low pulse", "90 % duty, VPX 0", "extracted macro"),
+    ("duty90_trough_vpx0", "SG's trough in a 1 ns low pulse, of VDDH", "90 % duty, VPX 0", "extracted macro"),
+    ("duty90_shoot_fall_vpxh", "overlap, falling edge of a 1 ns low pulse", "90 % duty, VPX VDDH", "extracted macro"),
+    ("duty90_shoot_rise_vpxh", "overlap, rising edge after a 1 ns low pulse", "90 % duty, VPX VDDH", "extracted macro"),
+    ("duty90_trough_vpxh", "SG's trough in a 1 ns low pulse, of VDDH", "90 % duty, VPX VDDH", "extracted macro"),
     ("model_delay", "model delay against the transistors", "worse edge", "model, extracted blocks"),
     ("core_edge_time", "core edge time, the core alone", "DRV into the switch", "extracted core"),
 ]
@@ -52,7 +64,8 @@ MODE_ROWS = [
 
 def limits():
     rows = {}
-    for path in ("signoff/astgate.limits.toml", "signoff/astgate.toml", "signoff/astgate_core.limits.toml"):
+    for path in ("signoff/astgate.limits.toml", "signoff/astgate.toml", "signoff/astgate_core.limits.toml",
+                 "signoff/astgate_driver.toml"):
         with open(ROOT / path, "rb") as stream:
             for spec in tomllib.load(stream).get("spec", []):
                 rows[spec["name"]] = spec

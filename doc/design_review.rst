@@ -529,3 +529,9 @@ it, and its state. The runs named are these:
      - Fixed. VDDO and VSSO 1.79 mA mean on 8 um (0.22 mA/um against 2 mA/um), SG 10.57 mA rms on
        a 13.65 um strap (0.77 mA/um); peaks 56.5 mA, 62.3 mA and 56.0 mA (run Q). The Metal1
        finger stripes were not measured.
+   * - R34
+     - 1 ns pulses (10 %, 90 % duty) overlapped 13 % at ss_hot; SG's low reached 15 %.
+     - serious
+     - Sense weak sides 4 um, stronger final turn-off.
+     - duty_ends rows, sense_ratio_restored fault.
+     - Fixed (README, run W).

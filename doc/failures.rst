@@ -634,3 +634,120 @@ Floating NAND stack nodes held by keepers
    and fs_hot rises by 2 mV. Every locked row held in these runs, but the change was not kept:
    it costs delay and leaves the macro more than 0.2 V over at every corner. It stays in the
    history as commit c2da52f, reverted in d698d79.
+
+Overlap at the ends of the duty range
+   At 10 % and 90 % duty and 100 MHz every input pulse lasts 1 ns. The bench duty_ends drives the
+   macro extracted from its top cell with such pulses, VPX at 0 and at VDDH, and reads each edge's
+   overlap of the output devices' channel currents over that edge's SG charge (run duty0:
+   ``signoff sim signoff/astgate_driver.toml duty_ends`` at each corner, commit d85184e). At ss_hot
+   the falling edge after a high pulse overlapped by 13.0 % (11.4 % with VPX at VDDH), the rising
+   edge after a low pulse by 6.3 % (6.9 %), and with VPX at VDDH SG fell only to 15.0 % of VDDH in
+   the low pulse. fs_hot overlapped by 11.3 % and 9.1 %; tt, ff_cold and sf_cold met every row.
+
+   The cause was the weak side of each sense gate. PGON rose through 1.5 um pMOS and reached about
+   1.0 V in a 1 ns high pulse, so the NOR let NG rise while PG was still at 0.6 V to 1.3 V. NGOFF
+   fell through 1.5 um nMOS and reached only 1.4 V in a 1 ns low pulse, so the NAND pulled PG down
+   while NG was still high. At VPX = VDDH the input's single threshold shortens DRV's low pulse
+   from about 0.92 ns to 0.85 ns, and SG's fall ended early. The benches had missed it, because the
+   shoot-through rows run at 50 % duty and no driver bench set VPX to VDDH.
+
+   Candidates were compared on the schematic at ss_hot (run duty1: ``signoff sim`` of duty_ends and of
+   the switching bench with ``--schematic`` on scratch copies of the netlist of commit d85184e).
+   The overlap is the worst of the eight duty-end edges, and the energy is the switching bench's at
+   ss_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Candidate
+        - Delay rising / falling
+        - Worst overlap
+        - Peak, VPX 0 / trough, VPX VDDH
+        - Energy
+      * - as drawn
+        - 1.532 / 1.564 ns
+        - 20.6 %
+        - 90.7 / 8.8 %
+        - 24.53 pJ
+      * - sense weak sides 3 um
+        - 1.541 / 1.574 ns
+        - 2.33 %
+        - 92.1 / 9.0 %
+        - 24.78 pJ
+      * - sense weak sides 4 um (S)
+        - 1.547 / 1.581 ns
+        - 0.02 %
+        - 93.3 / 10.3 %
+        - 24.93 pJ
+      * - 1.5 um senses, with a 6 um pMOS on PGON gated by PAN and a 3 um nMOS on NGOFF gated by NBN
+        - 1.558 / 1.609 ns
+        - 0.85 %
+        - 93.8 / 11.8 %
+        - 28.42 pJ
+      * - 1.5 um senses, with series pairs gated by PAN and PG on PGON (10 um) and by NBN and NG on NGOFF (4 um)
+        - 1.580 / 1.667 ns
+        - 10.3 %
+        - 91.6 / 21.7 %
+        - 25.32 pJ
+      * - S, NOR pull-ups 1.33 times wider
+        - 1.638 / 1.563 ns
+        - 15.9 %
+        - 85.7 / 4.3 %
+        - 25.95 pJ
+      * - S, M7 3.5 um and M27 8 um
+        - 1.612 / 1.579 ns
+        - 1.10 %
+        - 89.1 / 7.2 %
+        - 24.74 pJ
+      * - S, M1 18 um and M21 36 um (T)
+        - 1.548 / 1.535 ns
+        - 0.00 %
+        - 92.7 / 4.6 %
+        - 25.28 pJ
+      * - T, NAND pull-down stacks 22 um and 42 um
+        - 1.541 / 1.564 ns
+        - 0.00 %
+        - 93.5 / 7.2 %
+        - 25.97 pJ
+      * - T, M1 22 um and M21 44 um
+        - 1.550 / 1.516 ns
+        - 0.00 %
+        - 92.5 / 3.8 %
+        - 25.57 pJ
+      * - T, M7 6 um and M27 13 um (U)
+        - 1.524 / 1.536 ns
+        - 0.00 %
+        - 93.6 / 5.0 %
+        - 25.40 pJ
+      * - U, M1 20 um and M21 40 um, kept
+        - 1.525 / 1.525 ns
+        - 0.00 %
+        - 93.6 / 4.4 %
+        - 25.55 pJ
+      * - U, NAND pull-down stacks 20 um and 38 um
+        - 1.518 / 1.553 ns
+        - 0.00 %
+        - 94.2 / 6.5 %
+        - 25.80 pJ
+      * - U, sense pull-downs of NGOFF 5 um
+        - 1.529 / 1.538 ns
+        - 0.00 %
+        - 93.5 / 5.1 %
+        - 25.48 pJ
+
+   Wider weak sides report a device on in time and raise the trip points a little, which costs
+   about 15 ps an edge and lets SG's short low pulse end earlier. Devices gated by the predriver's
+   command set the sense at once, but fight the sense stack until the guarded gate moves (3.9 pJ
+   more) or load PAN. Wider NOR pull-ups load PGON, which undoes the sense's speed. Faster
+   unconditional turn-off of PG and NG starts the opposite final stage sooner and gives back the
+   delay. The kept sizing (commit d548402) holds every duty-end row at the five corners extracted,
+   with the worst overlap under 0.002 % and SG's trough with VPX at VDDH at 6.4 % of VDDH at
+   ss_hot; its delays and energy are in the datasheet. With the sense devices alone back at 1.5 um
+   the falling edge after a high pulse overlaps by 6.3 % at ss_hot, which the planted fault
+   sense_ratio_restored uses.
+
+   The stress bench of run W (README) shows the cost of the faster NGOFF fall: the middle node of
+   segment B's final NAND, which floats once NGOFF turns its lower device off after PAB has turned
+   the upper one off, now goes to -0.27 V to -0.33 V, the worst device at every corner, and the
+   macro's excess over VDDH is 0.273 V to 0.332 V against 0.222 V to 0.264 V in run Q. The row was
+   already open; the keepers on that node (above) are the recorded attempt at it.

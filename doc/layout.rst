@@ -30,7 +30,7 @@ is the HOLD track (56 um).
 
 .. figure:: astgate_driver_layout.png
 
-   astgate_driver as built by ``make layout`` at commit cb0a2cd, drawn by doc/plot_layout.py from
+   astgate_driver as built by ``make layout`` at commit d548402, drawn by doc/plot_layout.py from
    build/layout/astgate_driver.gds.
 
 The four supply rails rise to Metal5 along their whole length. The core's VDDO and VSSO rails and
@@ -51,7 +51,7 @@ are INOUT, as in the kit's own SRAM macros, since a supply pin neither drives no
 signal. The Metal5 obstruction covers only SG's part inside the core, so the supply pins stay open
 from above.
 
-The pins of the LEF written at commit cb0a2cd (run lef2), in um from the macro's lower left corner:
+The pins of the LEF written in run W (README), in um from the macro's lower left corner:
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The pins of the LEF written at commit cb0a2cd (run lef2), in um from the macro's
      - inout, power
      - Metal5
      - top
-     - x 34.50 to 177.48
+     - x 34.50 to 178.26
      - 4.00
    * - VDDO
      - inout, power
@@ -118,12 +118,9 @@ The pins of the LEF written at commit cb0a2cd (run lef2), in um from the macro's
      - 4.00
 
 The currents come from the stress bench at ff_cold over the same full-strength cycles as the
-output straps' table below. VDDO's and VSSO's means are those of run Q; the rms currents, and every
-VDDH and VSS figure, are from run lef1 (``signoff sim signoff/astgate.toml stress --corner ff_cold
---samples 0`` at commit cb0a2cd, whose bench senses VDDH and VSS as well and repeats run Q's VDDO,
-VSSO and SG figures). The allowed current is the DC figure of "SG13G2 Process Specification"
-(Section 2.15) that the straps' table cites, 2 mA per um on Metal2 to Metal5, for the Metal5 pin alone
-and for the whole rail of four layers.
+output straps' table below, in run W (README). The allowed current is the DC figure of "SG13G2
+Process Specification" (Section 2.15) that the straps' table cites, 2 mA per um on Metal2 to Metal5,
+for the Metal5 pin alone and for the whole rail of four layers.
 
 .. list-table::
    :header-rows: 1
@@ -135,27 +132,27 @@ and for the whole rail of four layers.
      - Allowed, Metal5 pin (4 um)
      - Allowed, rail (16 um)
    * - VDDH
-     - 1.02 mA
-     - 2.73 mA
-     - 15.5 mA
+     - 1.06 mA
+     - 2.95 mA
+     - 16.3 mA
      - 8 mA
      - 32 mA
    * - VDDO
      - 1.79 mA
      - 8.03 mA
-     - 56.5 mA
+     - 56.4 mA
      - 8 mA
      - 32 mA
    * - VSSO
-     - 1.79 mA
-     - 8.51 mA
-     - 62.3 mA
+     - 1.80 mA
+     - 8.49 mA
+     - 62.1 mA
      - 8 mA
      - 32 mA
    * - VSS
-     - 1.02 mA
-     - 2.82 mA
-     - 20.3 mA
+     - 1.06 mA
+     - 2.97 mA
+     - 20.7 mA
      - 8 mA
      - 32 mA
 
@@ -169,7 +166,7 @@ from the table above or is missing. It then places the macro fixed in a die 20 u
 side, with TopMetal2 stripes of the four supplies across the die, and runs pdngen with a TopMetal1
 macro grid of one or more stripes over each supply pin. A supply pin counts as connected only when its
 net's special wiring has a via on the pin's shape and one to TopMetal1 over it. Any error, and any
-warning but Magic's obsolete NOWIREEXTENSIONATPIN, fails the check. On the LEF of commit cb0a2cd the
+warning but Magic's obsolete NOWIREEXTENSIONATPIN, fails the check. On the LEF of run W the
 grid lands six TopVia1 on VDDH and on VSS and one on VDDO and on VSSO, and the check passes.
 tests/test_lef_check.py runs it on hand-written LEFs in tests/cases/lef/: one that passes, and
 SG as an input, SLOW missing, pins without direction or use (as plain ``lef write`` gave them),
@@ -329,7 +326,7 @@ um on Metal2 to Metal5, as the design's architecture quotes them (the PDF's text
 extracted on this machine, so the figures were not read from it here). VDDO and VSSO carry current
 one way, so their mean is held against the figure; SG carries it both ways, so its rms is, for
 heating. The currents come from the stress bench at ff_cold, the corner that draws the most, over
-the longest run of whole switching cycles with SLOW low (run Q, commit a00369c). The layers in
+the longest run of whole switching cycles with SLOW low (run W). The layers in
 parallel add.
 
 .. list-table::
@@ -348,21 +345,21 @@ parallel add.
    * - VSSO, Metal2 and Metal3 rail
      - 4 um each, 8 um
      - 16 mA
-     - 1.79 mA mean
+     - 1.80 mA mean
      - 0.22 mA/um
    * - SG strap, Metal3 to Metal5
      - 4.55 um each, 13.65 um
      - 27.3 mA
-     - 10.57 mA rms
+     - 10.56 mA rms
      - 0.77 mA/um
    * - SG bar, Metal5
      - 15.2 um
      - 30.4 mA
-     - 10.57 mA rms
-     - 0.70 mA/um
+     - 10.56 mA rms
+     - 0.69 mA/um
 
-The peaks, printed with no bound because the figures are for DC: VDDO 56.5 mA, VSSO 62.3 mA and SG
-56.0 mA at ff_cold. At tt the means are 1.56 mA and 1.57 mA and SG's rms 8.8 mA. The Metal1 stripes
+The peaks, printed with no bound because the figures are for DC: VDDO 56.4 mA, VSSO 62.1 mA and SG
+55.7 mA at ff_cold. At tt the means are 1.57 mA and 1.57 mA and SG's rms 8.8 mA. The Metal1 stripes
 over the output devices' drain fingers and the rails inside the core were not measured against the
 Metal1 figure; each finger carries its share of SG's current only as far as the vias to Metal2.
 

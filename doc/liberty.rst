@@ -110,13 +110,13 @@ Constraints
 Each constraint is the boundary of a bisection, after 8 halvings, taken with 50 ps edges. The
 recovery, the removal and the low pulse are taken with SLOW low, since SLOW acts only on the output
 stage after the latch. The high pulse is taken in both modes and the longer kept, because the slow
-mode's edges need a longer pulse to pass whole (0.700 ns against 0.527 ns at tt). The stated value
+mode's edges can need a longer pulse to pass whole. The stated value
 lies past the boundary by 5 % and 5 ps, on the side where the macro works. Each is a scalar.
 
 liberty/check_constraints.py (``make lib-check``, which ``make check`` runs before signoff's run of
 the libraries) simulates every stated constraint at its value with SLOW low and high, where the
 macro must work, and 30 % short of it (a negative removal further below zero), where it must fail
-in at least one mode. In run lib3 all 36 cases passed at the three corners.
+in at least one mode. In run W all 36 cases passed at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -158,9 +158,8 @@ falling edge of 50 ps (IN at 0.1 ns into 1 pF, PD and SLOW with IN low).
 Results
 -------
 
-Figures of run lib3 (``make lib`` at commit c7c5374), at 4.4 pF and a 0.1 ns input, read from the
-libraries, in ns unless marked. Against run lib1 (commit 25877f5, before the supply rails were
-raised to Metal5 and the high pulse was taken in both modes) the delays moved by 1 ps at most.
+Figures of run W (``make lib`` inside ``make check``, README), at 4.4 pF and a 0.1 ns input, read
+from the libraries, in ns unless marked.
 
 .. list-table::
    :header-rows: 1
@@ -170,29 +169,29 @@ raised to Metal5 and the high pulse was taken in both modes) the delays moved by
      - ss_hot
      - ff_cold
    * - IN to SG rise, SLOW low: delay, transition
-     - 1.315, 0.179
-     - 1.846, 0.266
-     - 1.054, 0.133
+     - 1.306, 0.179
+     - 1.835, 0.266
+     - 1.047, 0.134
    * - IN to SG fall, SLOW low: delay, transition
-     - 1.293, 0.156
-     - 1.855, 0.219
-     - 1.007, 0.126
+     - 1.262, 0.157
+     - 1.804, 0.220
+     - 0.986, 0.126
    * - IN to SG rise, SLOW high: delay, transition
-     - 1.720, 0.559
-     - 2.461, 0.838
-     - 1.345, 0.408
+     - 1.706, 0.558
+     - 2.442, 0.836
+     - 1.334, 0.408
    * - IN to SG fall, SLOW high: delay, transition
-     - 1.541, 0.396
-     - 2.201, 0.547
-     - 1.206, 0.323
+     - 1.510, 0.397
+     - 2.150, 0.549
+     - 1.185, 0.323
    * - PD to SG fall, SLOW low: delay, transition
-     - 1.393, 0.155
-     - 1.970, 0.218
-     - 1.101, 0.125
+     - 1.362, 0.155
+     - 1.919, 0.218
+     - 1.080, 0.124
    * - PD to SG fall, SLOW high: delay, transition
-     - 1.613, 0.321
-     - 2.282, 0.450
-     - 1.275, 0.259
+     - 1.573, 0.315
+     - 2.220, 0.441
+     - 1.247, 0.254
    * - recovery, PD falling to IN rising
      - 1.045
      - 1.590
@@ -206,21 +205,21 @@ raised to Metal5 and the high pulse was taken in both modes) the delays moved by
      - 1.069
      - 0.495
    * - minimum high pulse on IN
-     - 0.740
-     - 1.038
-     - 0.598
+     - 0.729
+     - 1.026
+     - 0.586
    * - leakage with PD high, nW
-     - 0.197
-     - 5.07
-     - 1.54
+     - 0.200
+     - 5.13
+     - 1.56
    * - leakage with PD and IN low, SLOW low, nW
-     - 0.191
-     - 4.80
-     - 1.50
+     - 0.194
+     - 4.87
+     - 1.52
    * - capacitance of IN, PD, SLOW, fF
      - 17.5, 13.0, 25.9
      - 16.9, 12.6, 25.6
-     - 18.2, 13.5, 26.2
+     - 18.2, 13.5, 26.1
 
 The delays are those of a capacitor and an ideal 0.1 ns edge. The switching bench drives the real
 switch on its drain load through 100 ohm, with VPX through 10 kohm, and its delays are 0.10 ns to
@@ -241,7 +240,8 @@ Verilog view at each corner), the Liberty files (OpenSTA and Yosys read them, co
 senses, and the area against the macro's LEF) and the arcs (each table at a grid point and between
 points within 5 % or 2 ps of fresh ngspice runs, each constraint worked at and disturbed 30 % short,
 capacitance, energy and three leakage states within a factor of 1.35). On the libraries of run
-lib3 it ended SIGNOFF PASS, with logic 6 of 6, liberty 25 of 25 and arcs 102 of 102, in 138 s on 8 cores. signoff does not simulate the high pulse width, since
+W it ended SIGNOFF PASS, with logic 6 of 6, liberty 25 of 25 and arcs 102 of 102, in 285 s on 8 cores
+beside the other runs of ``make check``. signoff does not simulate the high pulse width, since
 no input sequence that it walks makes a high pulse of IN change a stored state, and it says so in
 a note; the project's constraint check above covers it. signoff notes too that it compares the
 constraints, capacitance, leakage and energy only roughly. The project has its own check of the

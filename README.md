@@ -51,7 +51,8 @@ pair's upper device is gated by VPX and its lower device by the trigger's output
 only on a rising input and raises VTH as VPX falls. VTL is the plain stage threshold. The arming latch
 in pdctl is reset by PD and set only by a real low of S, so a release during a PWM high withholds that
 pulse. Both predriver chains run in parallel from DRV, and the final NAND (PG) and NOR (NG) each wait
-for the opposite output gate to be sensed off before turning their device on. The clamp's gate is
+for the opposite output gate to be sensed off before turning their device on. Each sense reports
+its gate on within a 1 ns input pulse, so the order holds at both ends of the duty range. The clamp's gate is
 CLAMP and PG sensed high, so the clamp never fights the output pMOS. The output stage is two
 segments on one SG strap, A (90 um pMOS, 50 um nMOS) and B (210 um, 100 um). SLOW high holds B off
 through its own final stages, since SLOW gates the second predriver stage of B's chains, and the
@@ -75,124 +76,110 @@ Every view is built by `make` from the sources, and only the sources are committ
 ## Results
 
 Figures at the five corners of the specification (tt 3.3 V 27 C, ss_hot 3.0 V 100 C, ff_cold
-3.6 V 0 C, sf_cold 3.0 V 0 C, fs_hot 3.0 V 100 C), worst corner first. Rows with mismatch hold in
-every sample. The column of run R has every block drawn and extracted as committed: the output
-stage in two segments under SLOW (SLOW low in every row of the specification), the Schmitt's VPX
-decap, pdctl's exchanged gates and the final NOR's and NAND's input orders. The column of run J has
-the same blocks before those four changes. Run R's faults group stopped on the VPX-branch patch,
-which no longer applied to the Schmitt's schematic; it was brought up to date in commit c0c30bf,
-and run S, on the same design, caught every planted fault.
+3.6 V 0 C, sf_cold 3.0 V 0 C, fs_hot 3.0 V 100 C), worst corner first, from run W unless a row
+names another run. Rows with mismatch hold in every sample. Every block is drawn and extracted as
+committed, and SLOW is low in every row of the specification. The runs of earlier designs are
+listed in doc/runs.rst.
 
 | Run | Command | Sources | Netlist |
 |---|---|---|---|
-| A | `signoff run signoff/astgate.toml` | commit 44e9223 | all schematic (7.1 minutes on 8 cores) |
-| B | `signoff run signoff/astgate.toml` | commit 670b288 | core extracted, Schmitt and pdctl schematic (8.7 minutes on 8 cores) |
-| D | `signoff run signoff/astgate.toml`, then the same for astgate_core | commit 6f43414 | as B, with the model, logic, flow and every planted fault (13.0 minutes on 8 cores) |
-| E | `make model-sweep` | commit 6f43414 | the model bench at tt and the PWM sweep of the model |
-| G | `bash .ci/run` on a fresh clone with an empty HOME, 29 min 26 s on 8 cores | commit 3971fdf | every block drawn and extracted, the macro extracted from its top cell, every planted fault; SIGNOFF PASS for the core, Schmitt, pdctl and macro, SIGNOFF OPEN for the driver |
-| H | `make law-check` | commit 3971fdf | the model bench at tt on the extracted blocks |
-| I | `bash .ci/run` on a fresh clone with an empty HOME, 26 min 11 s on 8 cores | commit 9ee83b1 | as G, with the shorter threshold triangles and the five configurations started together |
-| J | `bash .ci/run` on a fresh clone with an empty HOME, 30 min 16 s on 8 cores with two cores busy with other simulations | commit ea548df | the segmented output stage and SLOW, every block drawn and extracted, five planted faults; SIGNOFF PASS for the core, Schmitt, pdctl and macro; the driver's run ended SIGNOFF FAIL only because the model bench stopped on a fault of its own script (fixed in 7dc8721) |
-| K | `signoff sim signoff/astgate.toml model` and `slow_toggle` at each corner | commit 7dc8721 | as J |
-| L | `make model-sweep` | sources of commit dc605fb | the model bench at tt on the extracted blocks, and the model's PWM sweep in both modes |
-| M | `make crossings`, and `signoff sim signoff/astgate_core.toml core` at tt, ss_hot and ff_cold | commit b9b1430 | the crossing corners of doc/corners.rst, every block drawn and extracted |
-| N | `signoff sim signoff/astgate.toml BENCH --corner C --samples 0`: switching at tt and ss_hot, model, powerdown and wake at the five corners; then `make law-check` | sources of commit b9b1430 | every block drawn and extracted, as run J; the datasheet's plots, threshold law, power-down current and jitter estimate |
-| P | `signoff sim signoff/astgate.toml stress --corner C --samples 0` at the five corners | commit 576a743 | every block drawn and extracted, before any attempt at the device stress |
-| Q | as P | commit a00369c | every block drawn and extracted, with the Schmitt's VPX decap, pdctl's exchanged gates and the final NOR's and NAND's input orders; the datasheet's device ratings and doc/layout.rst's currents |
-| R | `bash .ci/run` on a fresh clone with an empty HOME, 29 min 53 s on 8 cores with two cores busy with another signoff run throughout | commit a00369c | as Q, the macro extracted from its top cell, every planted fault; SIGNOFF PASS for the core, Schmitt, pdctl and macro; the driver's spec group OPEN on gate_charge and stress_excess_v alone, and its run SIGNOFF FAIL because the VPX-branch patch no longer applied (fixed in c0c30bf) |
-| S | `bash .ci/run` on a fresh clone with an empty HOME, 24 min 26 s on 8 cores with nothing else running | commit 56e0565 | as R, with the model bench's parallel decks; SIGNOFF PASS for the core, Schmitt, pdctl and macro, SIGNOFF OPEN for the driver on gate_charge and stress_excess_v alone, every planted fault caught |
-| V | `make check` in a used working tree with signoff's runs and the libraries removed first, 25 min 27 s on 8 cores with nothing else running | commit 843b2af | as S, with the macro's supply rails on Metal5, its LEF as an abstract and its Liberty view; SIGNOFF PASS for the core, Schmitt, pdctl, macro and Liberty view, SIGNOFF OPEN for the driver on gate_charge and stress_excess_v alone, every planted fault caught |
-| lib3 | `make lib`, `make lib-check` and `signoff run signoff/astgate_lib.toml` | commit c7c5374 | as V, with the high pulse width taken in both modes and every constraint simulated by the project's own check |
-| vpx1 | `make vpx-delay` | sources of commit c7c5374 | the macro extracted from its top cell, its delay at tt into 4.4 pF against VPX (doc/datasheet.rst) |
+| W | `make check` in a used working tree with signoff's runs and the libraries removed first, 28 min 57 s on 8 cores with nothing else running | commit d548402 | every block drawn and extracted, the macro extracted from its top cell with its LEF and Liberty view, every planted fault; SIGNOFF PASS for the core, Schmitt, pdctl, macro and Liberty view, SIGNOFF OPEN for the driver on gate_charge and stress_excess_v alone |
+| M2 | `make crossings`, and `signoff sim signoff/astgate_core.toml core` at tt, ss_hot and ff_cold | sources of commit d548402 | the crossing corners of doc/corners.rst |
+| vpx2 | `make vpx-delay` | sources of commit d548402 | the macro extracted from its top cell, its delay at tt into 4.4 pF against VPX (doc/datasheet.rst) |
+| L2 | `make model-sweep` | sources of commit d548402 | the model bench at tt on the extracted blocks, and the model's PWM sweep in both modes |
 
-| Figure | Limit | Every block extracted (run R) | Segmented, before the device-stress work (run J) |
-|---|---|---|---|
-| PWM cycles reproduced rail to rail, of 8 | at least 8 | 8, every corner | 8, every corner |
-| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.492 ns, ss_hot | 0.491 ns, ss_hot |
-| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.366 ns, ss_hot | 0.365 ns, ss_hot |
-| propagation delay, rising | at most 2.0 ns | 1.684 ns, ss_hot | 1.725 ns, ss_hot |
-| propagation delay, falling | at most 2.0 ns | 1.744 ns, ss_hot | 1.770 ns, ss_hot |
-| rise-to-fall delay difference | at most 0.5 ns | 0.060 ns, ss_hot | 0.057 ns, ff_cold |
-| the same, 20 mismatch samples at each corner | at most 0.5 ns | 0.068 ns, ss_hot sample 14 | 0.062 ns, ff_cold sample 12 |
-| shoot-through, rising edge | at most 5 % | 0.0003 %, ff_cold | 0.0027 %, ff_cold |
-| shoot-through, falling edge | at most 5 % | 0.036 %, ff_cold | 0.084 %, ff_cold |
-| driver energy per cycle | at most 36 pJ at tt | 32.5 pJ, tt | 33.0 pJ, tt |
-| VTH range, VPX 0 to VDDH, 30 samples | at least 0.4 V | 0.786 V, fs_hot sample 13 | 0.779 V, fs_hot sample 21 |
-| VDDH less the highest VTH at 3.0 V, 30 samples | at least 0.5 V | 0.826 V, sf_cold sample 4 | 0.833 V, sf_cold sample 9 |
-| VTL spread over VPX, 30 samples | at most 0.1 V | 7.2 mV, ff_cold sample 19 | 7.1 mV, ff_cold sample 19 |
-| SG through power-down and wake, PWM low | at most 0.5 V | 1.9 mV, ff_cold | 1.9 mV, ff_cold |
-| wake edge delay, 5 ns after release | at most 2.0 ns | 1.684 ns, ss_hot | 1.724 ns, ss_hot |
-| power-down supply current at 100 C | at most 1 uA (stretch) | 0.119 uA, ff_cold | 0.127 uA, ff_cold |
-| runt pulses at SG on wake and power-down entry (own row) | none | 0, every corner | 0, every corner |
-| switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed | 14.65 pC, missed |
-| band of high input pulses reaching SG part way (own row) | reported | 0.25 ns (ff_cold, sf_cold) to 0.35 ns (ss_hot, fs_hot) | 0.25 ns (tt, ff_cold) to 0.35 ns (ss_hot, fs_hot) |
-| band of low input pulses reaching SG part way (own row) | reported | 0.15 ns (tt, ff_cold, sf_cold) to 0.20 ns (ss_hot, fs_hot) | 0.15 ns (ff_cold, sf_cold) to 0.25 ns (ss_hot) |
-| SLOW high: SG rise time (own row) | at most 2.0 ns | 1.389 ns, ss_hot | 1.385 ns, ss_hot |
-| SLOW high: SG fall time (own row) | at most 2.0 ns | 0.849 ns, ss_hot | 0.849 ns, ss_hot |
-| SLOW high: delay, rising (own row) | at most 3.0 ns | 2.283 ns, ss_hot | 2.291 ns, ss_hot |
-| SLOW high: delay, falling (own row) | at most 3.0 ns | 2.066 ns, ss_hot | 2.076 ns, ss_hot |
-| SLOW high: shoot-through, rising and falling edge (own rows) | at most 5 % | 0.0007 % and 0.022 %, ff_cold | 0.0083 % and 0.067 %, ff_cold |
-| SLOW high: peak VDDO current over the full mode's (own row) | at most 0.5 | 0.462, ff_cold (26.1 mA against 56.5 mA) | 0.462, ff_cold (26.2 mA against 56.7 mA) |
-| SLOW high: driver energy per cycle (own row, tt) | at most 24 pJ | 20.7 pJ | 20.1 pJ |
-| SLOW toggled at ten phases, rising and falling: runts (own row) | none | 0, every corner | 0, every corner (run K) |
-| the same: worst shoot-through around a change (own row) | at most 5 % | 0.036 %, ff_cold | 0.084 %, ff_cold (run K) |
-| core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.492 ns, ss_hot | 0.491 ns, ss_hot |
-| Schmitt alone, VTH range (schmitt_vth_range) | at least 0.4 V | 0.818 V, ss_hot | 0.818 V, ss_hot |
-| pdctl alone: S to DRV delay, function errors (own rows) | at most 0.15 ns, none | 0.145 ns, 0 | 0.143 ns, 0 |
-| macro extracted from its top cell, worse delay (macro_delay) | at most 2.0 ns | 1.764 ns, ss_hot (falling; rising 1.708 ns) | 1.790 ns, ss_hot (falling; rising 1.748 ns) |
-| area: Schmitt, pdctl, core, macro | reported | 524, 421, 12132 and 14458 um2 | 332, 421, 12132 and 14458 um2 |
-| model's delay against the transistors, worse edge of both modes | at most 15 % | 0.49 %, fs_hot | 0.46 %, fs_hot (run K) |
-| logic bench and reset test: failures, unknown outputs | none | 0 and 0 | 0 and 0 |
-| sequencer's flow: setup slack (slow), hold slack (fast), 5 % derate | at least 0 | 0.274 ns and 0.124 ns | 0.274 ns and 0.124 ns |
-| sequencer's flow: routing violations | none | 0 | 0 |
-| replay of the pdctl view against the transistor cell (own row, tt) | no mismatch | 0 | 0 |
+| Figure | Limit | Value, worst corner |
+|---|---|---|
+| PWM cycles reproduced rail to rail, of 8 | at least 8 | 8, every corner |
+| SG rise time, 10 % to 90 % | at most 1.0 ns (stretch 0.7) | 0.494 ns, ss_hot |
+| SG fall time, 90 % to 10 % | at most 1.0 ns (stretch 0.7) | 0.369 ns, ss_hot |
+| propagation delay, rising | at most 2.0 ns | 1.673 ns, ss_hot |
+| propagation delay, falling | at most 2.0 ns | 1.692 ns, ss_hot |
+| rise-to-fall delay difference | at most 0.5 ns | 0.053 ns, ff_cold |
+| the same, 20 mismatch samples at each corner | at most 0.5 ns | 0.059 ns, ff_cold sample 20 |
+| shoot-through, rising edge | at most 5 % | 0.0001 %, fs_hot |
+| shoot-through, falling edge | at most 5 % | 0.0055 %, ff_cold |
+| driver energy per cycle | at most 36 pJ at tt | 33.6 pJ, tt |
+| VTH range, VPX 0 to VDDH, 30 samples | at least 0.4 V | 0.786 V, fs_hot sample 13 |
+| VDDH less the highest VTH at 3.0 V, 30 samples | at least 0.5 V | 0.826 V, sf_cold sample 4 |
+| VTL spread over VPX, 30 samples | at most 0.1 V | 7.2 mV, ff_cold sample 19 |
+| SG through power-down and wake, PWM low | at most 0.5 V | 1.9 mV, ff_cold |
+| wake edge delay, 5 ns after release | at most 2.0 ns | 1.673 ns, ss_hot |
+| power-down supply current at 100 C | at most 1 uA (stretch) | 0.118 uA, ff_cold |
+| runt pulses at SG on wake and power-down entry (own row) | none | 0, every corner |
+| switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed |
+| band of high input pulses reaching SG part way, VPX at 0 (own row) | reported | 0.25 ns (tt, ff_cold, sf_cold) to 0.35 ns (fs_hot) |
+| band of low input pulses reaching SG part way, VPX at 0 (own row) | reported | 0.10 ns (ff_cold) to 0.20 ns (ss_hot, fs_hot) |
+| 1 ns pulses at 10 % and 90 % duty, VPX at 0 and at VDDH, macro extracted from its top cell: overlap on each edge (own rows) | at most 5 % of the edge's SG charge | 0.0055 %, ff_cold (90 % duty, falling edge, VPX at VDDH) |
+| the same: SG's peak in a high pulse (own rows) | at least 90 % of VDDH | 93.0 %, ss_hot, VPX at 0 |
+| the same: SG's trough in a low pulse (own rows) | at most 10 % of VDDH | 6.4 %, ss_hot, VPX at VDDH |
+| SLOW high: SG rise time (own row) | at most 2.0 ns | 1.391 ns, ss_hot |
+| SLOW high: SG fall time (own row) | at most 2.0 ns | 0.853 ns, ss_hot |
+| SLOW high: delay, rising (own row) | at most 3.0 ns | 2.264 ns, ss_hot |
+| SLOW high: delay, falling (own row) | at most 3.0 ns | 2.016 ns, ss_hot |
+| SLOW high: shoot-through, rising and falling edge (own rows) | at most 5 % | 0.0001 % (fs_hot) and 0.0024 % (ff_cold) |
+| SLOW high: peak VDDO current over the full mode's (own row) | at most 0.5 | 0.462, ff_cold (26.0 mA against 56.4 mA) |
+| SLOW high: driver energy per cycle (own row, tt) | at most 24 pJ | 21.2 pJ |
+| SLOW toggled at ten phases, rising and falling: runts (own row) | none | 0, every corner |
+| the same: worst shoot-through around a change (own row) | at most 5 % | 0.0055 %, ff_cold |
+| core edge time, the core alone (core_edge_time) | at most 1.0 ns | 0.494 ns, ss_hot |
+| Schmitt alone, VTH range (schmitt_vth_range) | at least 0.4 V | 0.818 V, ss_hot |
+| pdctl alone: S to DRV delay, function errors (own rows) | at most 0.15 ns, none | 0.145 ns, 0 |
+| macro extracted from its top cell, worse delay (macro_delay, here at all five corners) | at most 2.0 ns | 1.713 ns, ss_hot (falling; rising 1.697 ns) |
+| area: Schmitt, pdctl, core, macro | reported | 524, 421, 12132 and 14458 um2 |
+| model's delay against the transistors, worse edge of both modes | at most 15 % | 0.49 %, fs_hot |
+| logic bench and reset test: failures, unknown outputs | none | 0 and 0 |
+| sequencer's flow: setup slack (slow), hold slack (fast), 5 % derate | at least 0 | 0.274 ns and 0.124 ns |
+| sequencer's flow: routing violations | none | 0 |
+| replay of the pdctl view against the transistor cell (own row, tt) | no mismatch | 0 |
 
-Device voltages against the kit's ratings (stress bench, run Q; the specification gives no limit,
-the rows are the project's own, design review R28 to R33):
+Device voltages against the kit's ratings (stress bench; the specification gives no limit, the
+rows are the project's own, design review R28 to R33):
 
-| Figure | Limit | Every block extracted (run Q) | Before the attempts (run P) |
-|---|---|---|---|
-| largest gate voltage, \|VGS\|, \|VGD\| or \|VGB\| (stress_gate_v) | reported | 3.529 V at tt, 3.813 V at ff_cold | 4.317 V at ff_cold |
-| largest drain-source voltage (stress_drain_v) | reported | 3.558 V at tt, 3.864 V at ff_cold | |
-| largest device voltage less VDDH (stress_excess_v) | at most 0.1 V | 0.264 V, ff_cold (0.222 V to 0.263 V elsewhere), missed | 0.717 V, ff_cold |
-| SG highest and lowest over switching | reported | 3.371 V and -0.131 V at tt | |
-| VDDO and VSSO mean, SG rms at ff_cold | reported, against the DC figures of doc/layout.rst | 1.79 mA, 1.79 mA and 10.57 mA | 1.79 mA, 1.79 mA and 10.57 mA |
+| Figure | Limit | Value |
+|---|---|---|
+| largest gate voltage, \|VGS\|, \|VGD\| or \|VGB\| (stress_gate_v) | reported | 3.529 V at tt, 3.813 V at ff_cold |
+| largest drain-source voltage (stress_drain_v) | reported | 3.625 V at tt, 3.932 V at ff_cold |
+| largest device voltage less VDDH (stress_excess_v) | at most 0.1 V | 0.332 V, sf_cold and ff_cold (0.273 V to 0.325 V elsewhere), missed |
+| SG highest and lowest over switching | reported | 3.377 V and -0.133 V at tt |
+| VDDO and VSSO mean, SG rms at ff_cold | reported, against the DC figures of doc/layout.rst | 1.79 mA, 1.80 mA and 10.56 mA |
 
-The excess over VDDH is open in signoff/pending. The output nMOS is under 0.1 V at every corner and
-the output pMOS at 0.107 V to 0.149 V; the rest comes from floating stack nodes inside the core
-(doc/failures.rst records eight attempts, doc/datasheet.rst the device ratings). Every device stays
-at the layout rules' minimum length: the rated lengths were tried and cost delay that the slow mode
-needs (doc/rated_length_trial.rst).
+The excess over VDDH is open in signoff/pending. Its worst device at every corner is the middle
+node of segment B's final NAND, which floats to -0.27 V to -0.33 V once its lower device, gated by
+NGOFF, turns off after the upper one. The sense gates sized for 1 ns pulses make NGOFF fall faster,
+which deepened that node from the 0.222 V to 0.264 V of the design before them (doc/failures.rst
+records the attempts, doc/datasheet.rst the device ratings). Every device stays at the layout
+rules' minimum length: the rated lengths were tried and cost delay that the slow mode needs
+(doc/rated_length_trial.rst).
 
 The integrator's views (design review R23 to R26):
 
 | Figure | Result |
 |---|---|
-| LEF pins read by OpenROAD (`make lef-check`, run V) | IN, PD, SLOW input signal, VPX input analog on Metal3 at the left edge; SG output signal, the 15.2 um Metal5 strap at the right edge; VDDH, VDDO inout power and VSS, VSSO inout ground, 4 um Metal5 rails along the top and bottom edges |
-| supply pins reached by a TopMetal1 macro grid (run V) | VDDH and VSS by 6 vias each, VDDO and VSSO by 1 each |
-| Liberty and Verilog views against ngspice (signoff/astgate_lib.toml, runs V and lib3) | SIGNOFF PASS at tt, ss_hot and ff_cold: logic 6 of 6, liberty 25 of 25, arcs 102 of 102 |
-| Liberty IN to SG delay at 4.4 pF and a 0.1 ns input, SLOW low, worst corner (run lib3) | 1.846 ns rising and 1.855 ns falling at ss_hot; read at the switching bench's 0.15 ns input edge, 0.18 ns and 0.13 ns over that bench's delays into the switch (run V, doc/datasheet.rst) |
-| the same with SLOW high (run lib3) | 2.461 ns and 2.201 ns at ss_hot |
-| recovery, removal, minimum low and high pulse on IN at ss_hot (run lib3) | 1.590 ns, -1.216 ns, 1.069 ns and 1.038 ns; every one simulated at its value in both modes and 30 % short by `make lib-check` |
+| LEF pins read by OpenROAD (`make lef-check`) | IN, PD, SLOW input signal, VPX input analog on Metal3 at the left edge; SG output signal, the 15.2 um Metal5 strap at the right edge; VDDH, VDDO inout power and VSS, VSSO inout ground, 4 um Metal5 rails along the top and bottom edges |
+| supply pins reached by a TopMetal1 macro grid | VDDH and VSS by 6 vias each, VDDO and VSSO by 1 each |
+| Liberty and Verilog views against ngspice (signoff/astgate_lib.toml) | SIGNOFF PASS at tt, ss_hot and ff_cold: logic 6 of 6, liberty 25 of 25, arcs 102 of 102 |
+| Liberty IN to SG delay at 4.4 pF and a 0.1 ns input, SLOW low, worst corner | 1.835 ns rising and 1.804 ns falling at ss_hot; read at the switching bench's 0.15 ns input edge, 0.18 ns and 0.13 ns over that bench's delays into the switch (doc/datasheet.rst) |
+| the same with SLOW high | 2.442 ns and 2.150 ns at ss_hot |
+| recovery, removal, minimum low and high pulse on IN at ss_hot | 1.590 ns, -1.216 ns, 1.069 ns and 1.026 ns; every one simulated at its value in both modes and 30 % short by `make lib-check` |
 
-The split cost the full mode 61 ps on the rising and 123 ps on the falling delay at ss_hot and
-2.8 pJ at tt (run J against run G). The delay margin left at ss_hot is 0.26 ns in the driver's run
-and 0.24 ns in the macro's own (1.764 ns, run R). SLOW enters the predriver's second stage for segment B,
-not B's final stages, which kept that cost down (doc/failures.rst, doc/design_review.rst S2). The
-core has grown from 6534 um2 to 12132 um2 with the second segment's gates and their tracks, drawn
-in the same one-row style; the macro's longest strap between blocks is now the HOLD track, 56 um.
+The delay margin left at ss_hot is 0.31 ns in the driver's run and 0.29 ns in the macro's own
+(1.713 ns). SLOW enters the predriver's second stage for segment B, not B's final stages, which
+kept the cost of the segmented output stage down (doc/failures.rst, doc/design_review.rst S2). The
+macro's longest strap between blocks is the HOLD track, 56 um.
 
-The planted faults are caught in run R: the interlock fault, the NG sense of both PG stages tied
-high in the layout and the schematic alike, reads shoot_rise 20.4 % to 28.0 %; segment B's NOR
-ignoring the sensed PG (SLOW low) reads shoot_fall 9.3 % to 13.9 %; the arming latch set while S
-is high reads 1887 failures in the logic bench; and in the core's own run, both output nMOS drawn
-without their substrate ties fail drc on LU.b. The VPX branch halved in the Schmitt's schematic
-and layout together is rejected by `make law-check` in the faults group of run S (VTH at VPX = 0
-1.786 V against 2.19 V).
+Every planted fault is caught in run W. The interlock fault, the NG sense of both PG stages tied
+high in the layout and the schematic alike, reads shoot_rise 10.7 % to 16.6 %. Segment B's NOR
+ignoring the sensed PG (SLOW low) reads shoot_fall up to 7.6 % (ff_cold, and over 5 % at three
+corners). The sense gates' weak sides put back at 1.5 um read 6.3 % overlap on the falling edge
+after a 1 ns high pulse at ss_hot in the macro's run. The arming latch set while S is high reads
+1887 failures in the logic bench. In the core's own run, both output nMOS drawn without their
+substrate ties fail drc on LU.b. The VPX branch halved in the Schmitt's schematic and layout
+together is rejected by `make law-check` (VTH at VPX = 0 1.786 V against 2.19 V).
 
 The crossing corners (slow and cold, fast and hot at low supply, passives against transistors, and
 the switch drain at 3.6 V) are recorded in doc/corners.rst, every row met with every block drawn
-and extracted (run M). The core's edge time at ss_hot_vsw, 0.494 ns, is 3 ps over that of ss_hot.
+and extracted (run M2). The core's edge time at ss_hot_vsw, 0.497 ns, is 3 ps over that of ss_hot.
 
 The switch-gate charge misses the project's own bound of 15 pC. The bound came from a hand
 estimate of 5.5 pF for the switch, and three recorded attempts in doc/gate_charge/ (the switch
@@ -203,11 +190,11 @@ and the row stays open in signoff/pending.
 
 ![SG in both modes at tt](doc/slow_modes_tt.png)
 
-SG and the VDDO current over one cycle in each mode at tt (run J), drawn by doc/plot_slow.py.
+SG and the VDDO current over one cycle in each mode at tt (run W), drawn by doc/plot_slow.py.
 
 ![switching at tt](doc/switching_tt.png)
 
-One PWM cycle at tt with every block extracted (run N), drawn by doc/plot_switching.py. PG and NG
+One PWM cycle at tt with every block extracted (run W), drawn by doc/plot_switching.py. PG and NG
 are segment A's output gates.
 
 ![layout of astgate_core](doc/astgate_core_layout.png)
@@ -272,7 +259,7 @@ built yet stands in signoff/pending, which CI prints. Other targets:
 | cells/ | the five leaf cells as xschem schematics and symbols, drawn by hand |
 | netlist/ | astgate_core and astgate_driver, hand-written SPICE |
 | layout/ | draw.tcl (the drawing procedures that every script sources), astgate_schmitt.tcl, astgate_pdctl.tcl and astgate_core.tcl (the blocks), astgate_driver.tcl (the macro's top cell), wide_metal_space.py (the wide-metal spacing check) and lef_check.tcl (the LEF check in OpenROAD) |
-| benches/ | ngspice decks (switching, thresholds, powerdown, wake, slow, slow_toggle, pulses, core, macro, load_charge, stress, the driver fixture and the model bench's block decks model_*.sp), crossings.toml, and the benches' Python: measure.py (figures from the saved waveforms), probes.py (output devices by their nets), stress.py (every device's voltages and the straps' currents) and run_bench.py (writes and runs the switching, wake, slow, slow_toggle and stress decks) |
+| benches/ | ngspice decks (switching, thresholds, powerdown, wake, slow, slow_toggle, pulses, duty_ends, core, macro, load_charge, stress, the driver fixture and the model bench's block decks model_*.sp), crossings.toml, and the benches' Python: measure.py (figures from the saved waveforms), probes.py (output devices by their nets), stress.py (every device's voltages and the straps' currents), run_bench.py (writes and runs the switching, wake, slow, slow_toggle and stress decks), pulse_sweep.py (the pulses bench) and duty_ends.py (the duty_ends bench on the macro) |
 | model/ | the behavioural model: astgate_model.py (its equations), edges.py (its measurement code), model_bench.py (the fit and the comparison with the transistors), sweep.py and law_check.py |
 | rtl/ | astgate_pdctl.sv (logic view of the power-down control), astgate_driver.sv (the macro's Verilog view) and astgate_seq.sv (phase-shed sequencer) |
 | liberty/ | the Liberty characteriser: characterise.py, its ngspice session (session.py), its measurement code (waveform.py) and its Liberty writer (writer.py), and vpx_delay.py (the delay against VPX) |
@@ -280,7 +267,7 @@ built yet stands in signoff/pending, which CI prints. Other targets:
 | flow/ | the sequencer's ORFS configuration, constraints, run script and report reader |
 | signoff/ | configurations of the driver, each drawn block, the macro and its Liberty view, the locked limits, the pending list |
 | tests/ | pytest, cases/ (own inputs), faults/ (planted faults as patches) |
-| doc/ | datasheet (with datasheet_table.rst, datasheet_modes.rst and datasheet_ratings.rst, generated by datasheet_table.py and ratings_table.py), design review, failure notes, layout notes, the Liberty view, corner crossings, the rated-length trial, the threshold-ramp trial, and the plots with their scripts |
+| doc/ | datasheet (with datasheet_table.rst, datasheet_modes.rst and datasheet_ratings.rst, generated by datasheet_table.py and ratings_table.py), design review, failure notes, the runs, layout notes, the Liberty view, corner crossings, the rated-length trial, the threshold-ramp trial, and the plots with their scripts |
 
 ## Measurement notes
 
