@@ -4,13 +4,12 @@ Each short pulse is split at SG's extreme into its two edges; each edge's output
 read over that edge's SG charge, and the extreme over VDDH."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import measure
 import probes
-from run_bench import BenchError, environment, simulate, write_deck
+from run_bench import BenchError, signoff_run, simulate, write_deck
 
 PERIOD = 10e-9
 MEASURED = 3
@@ -25,19 +24,11 @@ FIGURES = tuple(f"{duty}_{name}_{run}_pct" for run in RUNS for duty, _, edges, e
 
 
 def short_pulses(time, values, level, half, period=PERIOD):
-    """Start and end, at VDDH/2, of every pulse of IN at the given level shorter than half a period."""
-    if level == "high":
-        starts = measure.crossings(time, values, half, True)
-        ends = measure.crossings(time, values, half, False)
-    else:
-        starts = measure.crossings(time, values, half, False)
-        ends = measure.crossings(time, values, half, True)
-    found = []
-    for start in starts:
-        later = ends[ends > start]
-        if len(later) and later[0] - start < period / 2:
-            found.append((float(start), float(later[0])))
-    return found
+    """Start and end, at VDDH/2, of every pulse of IN at the given level shorter than half a period;
+    a low pulse is a high pulse of the inverted input."""
+    sign = 1.0 if level == "high" else -1.0
+    return [(float(start), float(end)) for start, end in measure.pulses(time, sign * values, sign * half)
+            if end is not None and end - start < period / 2]
 
 
 def pulse_edges(wave, start, level, period=PERIOD):
@@ -95,12 +86,7 @@ def measure_run(wave, run, count=MEASURED, period=PERIOD):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-        try:
-            text = Path(netlist).read_text(errors="replace")
-        except OSError as error:
-            raise BenchError(f"can't read {netlist}: {error.strerror}") from None
+        folder, header, netlist, text = signoff_run()
         found = probes.find(text, netlist, top="astgate_driver")
 
         # waveforms left from an earlier run must not pass for this one

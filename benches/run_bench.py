@@ -154,18 +154,24 @@ def simulate(deck, folder):
     return log
 
 
+def signoff_run():
+    """The run folder, the header and netlist that signoff gives a command bench, and the netlist's text."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"can't read {netlist}: {error.strerror}") from None
+    return folder, header, netlist, text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a whole-driver bench under signoff and print its figures.")
     parser.add_argument("bench", choices=BENCHES)
     args = parser.parse_args(argv)
 
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-        try:
-            text = Path(netlist).read_text(errors="replace")
-        except OSError as error:
-            raise BenchError(f"can't read {netlist}: {error.strerror}") from None
+        folder, header, netlist, text = signoff_run()
         # a waveform left from an earlier run must not pass for this one
         waveform = folder / f"{args.bench}.dat"
         waveform.unlink(missing_ok=True)
