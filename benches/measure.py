@@ -44,6 +44,10 @@ SWITCHING_SUMMARY = {
 MIN_POINTS = 10
 PD_SETTLE = 1e-6
 PD_MIN_WINDOW = 100e-9
+# the power-down current's window ends this long before PD leaves its held level for the release
+PD_RELEASE_GUARD = 5e-9
+# PD has left its held level once it is this share of VDDH below it
+PD_LEAVE = 0.01
 MATCH_WINDOW = 5e-9
 RUNT_TOLERANCE = 1e-9
 OPEN_PULSE_GRACE = 5e-9
@@ -504,14 +508,25 @@ def measure_powerdown(wave):
         else:
             missing["tpd_wake_ns"] = "SG does not rise through VDDH/2 after the first IN edge"
 
-    # power-down current
+    # power-down current, from 1 us after entry to 5 ns before PD begins to fall for the release,
+    # so that no part of the release edge enters the average
     start = entry + PD_SETTLE
     if release - start < PD_MIN_WINDOW:
-        missing["i_pd_ua"] = (f"the window from 1 us into power-down to the release is "
+        missing["i_pd_ua"] = (f"the time from 1 us into power-down to the release is "
                               f"{(release - start) * 1e9:.4g} ns, under 100 ns")
+        return values, missing
+    held = float(np.median(pd[(time >= start) & (time <= release)]))
+    leaving = crossings(time, pd, held - PD_LEAVE * vddh, False, start, release)
+    if not len(leaving):
+        missing["i_pd_ua"] = "PD does not leave its held level before its release"
+        return values, missing
+    end = leaving[-1] - PD_RELEASE_GUARD
+    if end - start < PD_MIN_WINDOW:
+        missing["i_pd_ua"] = (f"the window from 1 us into power-down to 5 ns before the release "
+                              f"edge begins is {(end - start) * 1e9:.4g} ns, under 100 ns")
     else:
-        drawn = integrate(time, wave["i_vddh"] + wave["i_vddo"], start, release)
-        values["i_pd_ua"] = drawn / (release - start) * 1e6
+        drawn = integrate(time, wave["i_vddh"] + wave["i_vddo"], start, end)
+        values["i_pd_ua"] = drawn / (end - start) * 1e6
     return values, missing
 
 

@@ -2,8 +2,8 @@ astgate_driver power-down and wake with the pwm held low
 .include benches/driver_fixture.spice
 
 * pd: start-up reset, armed at 5 ns, asserted at 50 ns, held 1.11 us, released at 1160 ns. The
-* current is averaged from 1 us after entry over at least 100 ns, and the extra 10 ns keep that
-* window clear of the sub-picosecond shifts of the PD crossings that a change of load brings.
+* current is averaged from 1 us after entry to 5 ns before PD begins to fall for the release, which
+* leaves 104.9 ns, over the 100 ns that the measurement asks for.
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.25n 0 50n 0 50.25n {vdd} 1160n {vdd} 1160.25n 0)
 
 * slow tied low: the specified full-strength mode

@@ -251,7 +251,7 @@ def test_rectangle_against_triangle_in_both_orders():
 
 # powerdown
 
-def powerdown(release=1500.0, pd_entry=None):
+def powerdown(release=1500.0, pd_entry=None, ramp=0.25):
     synth = Synth(stop=release + 60.0, step=1.0)
     synth.level("vddh", VDD)
     synth.level("in", 0.0)
@@ -260,7 +260,7 @@ def powerdown(release=1500.0, pd_entry=None):
     else:
         synth.level("pd", 0.0)
         synth.edge("pd", pd_entry, 0.25, VDD)
-    synth.edge("pd", release, 0.25, -VDD)
+    synth.edge("pd", release, ramp, -VDD)
     synth.edge("in", release + 5.0, 0.25, VDD)
     synth.level("sg", 0.0)
     synth.triangle("sg", 990.0, 1010.0, 0.12)
@@ -271,7 +271,8 @@ def powerdown(release=1500.0, pd_entry=None):
     synth.triangle("i_vddo", 100.0, 300.0, 50e-6)
     settled = (pd_entry or 0.0) + 1000.0
     synth.triangle("i_vddo", settled - 8.0, settled - 2.0, 20e-6)
-    synth.triangle("i_vddo", release, release + 10.0, 1 * MA)
+    # the release edge draws its current from the moment PD begins to fall
+    synth.triangle("i_vddo", release - ramp / 2, release + ramp / 2 + 10.0, 1 * MA)
     return synth.columns()
 
 
@@ -297,6 +298,21 @@ def test_powerdown_takes_the_last_entry_before_the_release():
     values, missing = measure.measure_powerdown(columns)
     assert not missing
     assert values["i_pd_ua"] == pytest.approx(0.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("ramp", [0.25, 20.0])
+def test_powerdown_window_ends_before_the_release_edge(ramp):
+    # 1 mA peak from the start of PD's fall: any part of it inside the window lifts the figure
+    values, missing = measure.measure_powerdown(powerdown(ramp=ramp))
+    assert not missing
+    assert values["i_pd_ua"] == pytest.approx(0.3, rel=1e-9)
+
+
+def test_powerdown_window_short_of_the_guard_fails():
+    # 100 ns from 1 us after entry to the release, but 5 ns fewer to where the release edge begins
+    values, missing = measure.measure_powerdown(powerdown(release=1100.5))
+    assert "i_pd_ua" not in values
+    assert "5 ns before the release edge begins" in missing["i_pd_ua"]
 
 
 def test_powerdown_short_window_fails(tmp_path, capsys):
