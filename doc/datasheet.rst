@@ -181,20 +181,21 @@ Electrical characteristics
 Minimum and maximum are taken over the five corners and, where the conditions say so, over the
 fixed-seed mismatch samples at each corner, with the corner of each named. Typical is the tt value
 (for rows judged only with mismatch, the median of the tt samples). Every value comes from run W,
-``make check`` on commit d548402, which runs ``signoff run`` on each configuration. SLOW is low in
-every row of the table. Rows marked extracted blocks simulate the Schmitt trigger, the power-down
-control and the core each as extracted from its own layout, with its wiring capacitance; the
-straps between the blocks are in the macro's own run only (macro delay 1.713 ns at ss_hot against
-1.692 ns here). Rows marked extracted macro simulate the macro as extracted from its top cell. The
-core edge time simulates the core alone. The switching and slow-mode plots are drawn from run W.
-The threshold and wake plots, the threshold law, the power-down current and the jitter estimate
-below come from run N: ``signoff sim signoff/astgate.toml BENCH --corner C --samples 0`` on the
-sources of commit b9b1430, for the benches switching (tt and ss_hot), wake, powerdown and model
-(each at the five corners), every block drawn and extracted. Run N came before the Schmitt's VPX
-decap, pdctl's exchanged gates, the final NOR's and NAND's input orders and the sense gates sized
-for 1 ns pulses, with delays at ss_hot of 1.725 ns and 1.770 ns against 1.673 ns and 1.692 ns in
-run W; those figures were not taken again. The model table below comes from run K, on commit
-7dc8721.
+``make check`` on commit d548402, which runs ``signoff run`` on each configuration, but for the
+three rows of the powerdown bench, which come from run pd1: that bench at the five corners on commit
+8143202, the same circuit, with the power-down current averaged over a window that ends before the
+release edge. SLOW is low in every row of the table. Rows marked extracted blocks simulate the
+Schmitt trigger, the power-down control and the core each as extracted from its own layout, with its
+wiring capacitance; the straps between the blocks are in the macro's own run only (macro delay 1.713
+ns at ss_hot against 1.692 ns here). Rows marked extracted macro simulate the macro as extracted
+from its top cell. The core edge time simulates the core alone. The switching and slow-mode plots
+are drawn from run W. The threshold and wake plots, the threshold law and the jitter estimate below
+come from run N: ``signoff sim signoff/astgate.toml BENCH --corner C --samples 0`` on the sources of
+commit b9b1430, for the benches switching (tt and ss_hot), wake, powerdown and model (each at the
+five corners), every block drawn and extracted. Run N came before the Schmitt's VPX decap, pdctl's
+exchanged gates, the final NOR's and NAND's input orders and the sense gates sized for 1 ns pulses,
+with delays at ss_hot of 1.725 ns and 1.770 ns against 1.673 ns and 1.692 ns in run W; those figures
+were not taken again. The model table below comes from run K, on commit 7dc8721.
 
 .. include:: datasheet_table.rst
 
@@ -473,11 +474,15 @@ holds S high and the clamp holds SG low. At a release with PWM low, the latch se
 delay and the clamp lets go within a few gate delays, and a PWM rising edge 5 ns after the release
 reaches SG within the wake delay of the table. At a release with PWM high, the latch waits for the
 next low of S, so the first pulse at SG is whole. PD asserted during a PWM high cuts that pulse at
-SG: DRV falls as the latch resets, and the clamp takes over once PG is sensed high. Every bench starts with PD high,
-and so should the system, because the latch has no defined state at power-up with PD low.
+SG: DRV falls as the latch resets, and the clamp takes over once PG is sensed high. PD asserted
+while SG is still rising, within about one propagation delay of a PWM rising edge, leaves a partial
+pulse at SG. Every bench starts with PD high, and so should the system, because the latch has no
+defined state at power-up with PD low. VDDH must be up, with PD high, before the switch's drain
+supply rises, because nothing holds SG while VDDH is absent.
 
-Supply current in power-down is 0.075 uA (ss_hot) to 0.127 uA (ff_cold) at 100 C over the corners
-(run N, VDDH and VDDO together, taken from a transient at least 1 us into power-down).
+Supply current in power-down is 0.0024 uA (ss_hot) to 0.020 uA (ff_cold) at 100 C over the corners
+(run pd1, VDDH and VDDO together, averaged from 1 us into power-down to 5 ns before PD begins to
+fall for the release).
 
 .. figure:: wake_tt.png
 

@@ -29,7 +29,8 @@ ROWS = [
     ("pd_gate_low", "highest SG in power-down and wake", "PWM low", "extracted blocks"),
     ("wake_delay", "wake edge delay", "PWM rising 5 ns after release", "extracted blocks"),
     ("pd_current_stretch", "supply current in power-down", "100 C", "extracted blocks"),
-    ("wake_runts", "runt pulses on wake and power-down entry", "PWM toggling", "extracted blocks"),
+    ("wake_runts", "runt pulses on wake and power-down entry",
+     "PWM toggling, PD asserted with PWM low or after SG has risen", "extracted blocks"),
     ("pulse_band_high", "band of high pulses reaching SG part way", "0.1 ns to 1.5 ns, 50 ps steps", "extracted blocks"),
     ("pulse_band_low", "band of low pulses reaching SG part way", "0.1 ns to 1.5 ns, 50 ps steps", "extracted blocks"),
     ("duty10_shoot_rise_vpx0", "overlap, rising edge of a 1 ns high pulse", "10 % duty, VPX 0", "extracted macro"),
@@ -73,8 +74,10 @@ def limits():
 
 
 def read_values(paths):
+    """Values of each row; a row found in a later file replaces that row of the earlier files."""
     values = {}
     for path in paths:
+        found = {}
         with open(path, newline="") as stream:
             reader = csv.DictReader(stream)
             if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
@@ -87,7 +90,8 @@ def read_values(paths):
                 except ValueError:
                     raise SystemExit(f"datasheet_table: {path}: {record['row']} at {record['where']} "
                                      f"has no number: {record['value']!r}") from None
-                values.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+                found.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+        values.update(found)
     return values
 
 
@@ -150,7 +154,8 @@ def table(values, specs):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", nargs="+", help="values.csv of the signoff runs")
+    parser.add_argument("values", nargs="+",
+                        help="values.csv of the signoff runs; a later file's rows replace an earlier's")
     parser.add_argument("--run", required=True, help="the run that made the values, as the table names it")
     parser.add_argument("--output", required=True)
     parser.add_argument("--modes", help="where to write the table of both modes")

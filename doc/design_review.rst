@@ -98,6 +98,13 @@ it, and its state. The runs named are these:
    * - vpx1
      - ``make vpx-delay`` on the sources of commit c7c5374
      - the macro extracted from its top cell, the delay into 4.4 pF at tt against VPX
+   * - W
+     - ``make check`` on commit d548402
+     - every block drawn and extracted with the sense gates sized for 1 ns pulses, the macro
+       extracted from its top cell
+   * - pd1
+     - ``signoff sim signoff/astgate.toml powerdown`` at the five corners on commit 8143202
+     - as run W, the power-down current averaged over a window that ends before the release edge
 
 .. list-table::
    :header-rows: 1
@@ -535,3 +542,10 @@ it, and its state. The runs named are these:
      - Sense weak sides 4 um, stronger final turn-off.
      - duty_ends rows, sense_ratio_restored fault.
      - Fixed (README, run W).
+   * - R35
+     - Documents claimed no runt on any power-down entry, a power-down current six times the
+       leakage, and no power-up order.
+     - minor
+     - Claim narrowed; window ends before release; VDDH first.
+     - New powerdown window test; run pd1.
+     - Fixed (README).

@@ -282,13 +282,15 @@ ARM kicked over VDDH by S
    and undershoots to -0.08 V. No change has been tried for KEEP or ARM_N.
 
 Power-down current window at its minimum
-   The powerdown bench held PD for exactly 1.1 us, and the power-down current is averaged from 1 us
-   after entry to the release, over a window of at least 100 ns. The window was 100.0002 ns at tt.
+   The powerdown bench held PD for exactly 1.1 us, and the power-down current was then averaged
+   from 1 us after entry to PD's 50 % crossing at the release, over a window of at least 100 ns.
+   The window was 100.0002 ns at tt.
    With the gates of the HOLD_N NAND exchanged (above), PD's load changed and the window came to
    99.9999 ns at tt and ss_hot, so i_pd_ua was not computed. PD is now released at 1160 ns (held
    1.11 us) and the PWM edge follows at 1165 ns. With the exchanged gates, the wake delay at tt
    read 1.2294 ns against 1.2296 ns before both changes, and SG stayed at 1.5 mV. The current at tt
-   read 0.078 uA against 0.088 uA, and the two changes were not run apart.
+   read 0.078 uA against 0.088 uA, and the two changes were not run apart; both figures took in
+   part of the release edge, which the window no longer does.
 
 Output nMOS gates kicked below VSS by the NOR's late input
    The stress bench puts the output devices within about 0.15 V of VDDH, short of the macro's

@@ -112,3 +112,7 @@ that only the design review or a failure note names are listed there.
      - ``make model-sweep``
      - sources of commit d548402
      - the model bench at tt on the extracted blocks, and the model's PWM sweep in both modes
+   * - pd1
+     - ``signoff sim signoff/astgate.toml powerdown --corner tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 0``, 17 s on 8 cores
+     - commit 8143202
+     - as run W; the power-down current averaged from 1 us into power-down to 5 ns before PD begins to fall for the release

@@ -87,6 +87,7 @@ listed in doc/runs.rst.
 | M2 | `make crossings`, and `signoff sim signoff/astgate_core.toml core` at tt, ss_hot and ff_cold | sources of commit d548402 | the crossing corners of doc/corners.rst |
 | vpx2 | `make vpx-delay` | sources of commit d548402 | the macro extracted from its top cell, its delay at tt into 4.4 pF against VPX (doc/datasheet.rst) |
 | L2 | `make model-sweep` | sources of commit d548402 | the model bench at tt on the extracted blocks, and the model's PWM sweep in both modes |
+| pd1 | `signoff sim signoff/astgate.toml powerdown --corner tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 0` | commit 8143202 | as run W; the power-down current averaged over a window that ends before the release edge |
 
 | Figure | Limit | Value, worst corner |
 |---|---|---|
@@ -105,8 +106,8 @@ listed in doc/runs.rst.
 | VTL spread over VPX, 30 samples | at most 0.1 V | 7.2 mV, ff_cold sample 19 |
 | SG through power-down and wake, PWM low | at most 0.5 V | 1.9 mV, ff_cold |
 | wake edge delay, 5 ns after release | at most 2.0 ns | 1.673 ns, ss_hot |
-| power-down supply current at 100 C | at most 1 uA (stretch) | 0.118 uA, ff_cold |
-| runt pulses at SG on wake and power-down entry (own row) | none | 0, every corner |
+| power-down supply current at 100 C (run pd1) | at most 1 uA (stretch) | 0.020 uA, ff_cold |
+| runt pulses at SG on wake and power-down entry, PD asserted with PWM low or after SG has risen (own row) | none | 0, every corner |
 | switch-gate charge Qg (own row, tt) | 15 pC to 21 pC | 14.65 pC, missed |
 | band of high input pulses reaching SG part way, VPX at 0 (own row) | reported | 0.25 ns (tt, ff_cold, sf_cold) to 0.35 ns (fs_hot) |
 | band of low input pulses reaching SG part way, VPX at 0 (own row) | reported | 0.10 ns (ff_cold) to 0.20 ns (ss_hot, fs_hot) |
