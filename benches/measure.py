@@ -510,17 +510,12 @@ def measure_powerdown(wave):
 
     # power-down current, from 1 us after entry to 5 ns before PD begins to fall for the release,
     # so that no part of the release edge enters the average
-    start = entry + PD_SETTLE
-    if release - start < PD_MIN_WINDOW:
-        missing["i_pd_ua"] = (f"the time from 1 us into power-down to the release is "
-                              f"{(release - start) * 1e9:.4g} ns, under 100 ns")
-        return values, missing
-    held = float(np.median(pd[(time >= start) & (time <= release)]))
-    leaving = crossings(time, pd, held - PD_LEAVE * vddh, False, start, release)
+    held = float(np.median(pd[(time >= entry) & (time <= release)]))
+    leaving = crossings(time, pd, held - PD_LEAVE * vddh, False, entry, release)
     if not len(leaving):
         missing["i_pd_ua"] = "PD does not leave its held level before its release"
         return values, missing
-    end = leaving[-1] - PD_RELEASE_GUARD
+    start, end = entry + PD_SETTLE, leaving[-1] - PD_RELEASE_GUARD
     if end - start < PD_MIN_WINDOW:
         missing["i_pd_ua"] = (f"the window from 1 us into power-down to 5 ns before the release "
                               f"edge begins is {(end - start) * 1e9:.4g} ns, under 100 ns")
